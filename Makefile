@@ -1,0 +1,57 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := $(CURDIR)/build
+
+CELLS := bias gm_classab mixer_quad test_injector ota weight_dac cds_sampler strongarm
+CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+
+.PHONY: all cells test unit signoff demo clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: cells
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+# every configuration runs whole; OPEN passes only while its misses are listed
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: all unit test-cal-loop signoff
+
+demo: all
+	signoff sim signoff/ftnc_rx.toml selfcal gain --corner tt
+
+cells: $(CELL_NETLISTS)
+
+# xschem leaves a netlist behind even when a symbol is missing, so check its log too
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(BUILD)/cells $< > build/cells/$*.log 2>&1
+	@! grep -qi "error\|not found\|cannot" build/cells/$*.log || (cat build/cells/$*.log; rm -f $@; false)
+	@! grep -q "IS MISSING" $@ || (grep "IS MISSING" $@; rm -f $@; false)
+	@grep -q "^\.subckt $* " $@ || (echo "$@: no .subckt $*"; rm -f $@; false)
+
+clean:
+	rm -rf build
+
+# CONTROLLER BEGIN
+.PHONY: controller test-cal-loop
+
+all: controller
+
+controller: build/rtl/ftnc_cal.vvp
+
+build/rtl/ftnc_cal.vvp: rtl/ftnc_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s ftnc_cal -o $@ $<
+
+test-cal-loop: build/cells/cds_sampler.spice build/cells/strongarm.spice controller
+	tests/run_cal_loop.sh tt $(CAL_LOOP_DIR)
+# CONTROLLER END

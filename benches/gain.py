@@ -1,0 +1,67 @@
+import math
+import sys
+
+import measure
+import receiver
+import spice
+
+IF = 2e6
+RF = receiver.LO_FREQUENCY + IF
+LEVEL_DBM = -50
+SETTLE = 0.6e-6
+WINDOW = 1e-6
+
+
+def tone_gain(code, name="gain", blocker=None, phase=0):
+    """Gain from the RF pin to the differential I output at a 2 MHz IF."""
+    amplitude = receiver.dbm_to_peak(LEVEL_DBM)
+    sources = [f"vant ant_s ant_b sin(0 {amplitude:.6e} {RF:.8e})"]
+    if blocker is None:
+        sources.append("vblocker ant_b 0 0")
+    else:
+        dbm, frequency = blocker
+        sources.append(f"vblocker ant_b 0 sin(0 {receiver.dbm_to_peak(dbm):.6e} {frequency:.8e})")
+    body = "\n".join([
+        receiver.supply(),
+        ".include " + str(spice.ROOT / "benches" / "frame.inc"),
+        receiver.static_controls(code, phase),
+        "vtest_pol test_pol 0 0",
+        *sources,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save v(rf) v(out_ip) v(out_in) v(xrx.xcore.gm_out)",
+        receiver.transient(SETTLE + WINDOW),
+        "let out_i = v(out_ip) - v(out_in)",
+        "let pin = v(rf)",
+        "let gm_out = v(xrx.xcore.gm_out)",
+        f"wrdata {name}.txt out_i pin gm_out",
+        ".endc",
+    ])
+    spice.run(name, spice.deck(f"{name} conversion gain", body))
+    columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i", "pin", "gm_out"])
+    time = columns["time"]
+    output = measure.phasor(time, columns["out_i"], IF, SETTLE, SETTLE + WINDOW)
+    pin = measure.phasor(time, columns["pin"], RF, SETTLE, SETTLE + WINDOW)
+    return 20 * math.log10(abs(output) / abs(pin)), columns
+
+
+def main():
+    code, inside, low, high = receiver.two_point_trim()
+    spice.emit("trim_code", code)
+    spice.emit("trim_response_code0_mv", 1e3 * low)
+    spice.emit("trim_response_code63_mv", 1e3 * high)
+    if not inside:
+        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    gain_db, _ = tone_gain(code)
+    spice.emit("gain_db", gain_db)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"gain: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,239 @@
+import math
+
+import numpy
+
+BOLTZMANN = 1.380649e-23
+
+# Fundamental share of a 25 % four-phase mixer: each branch current carries
+# sin(pi/4)/pi of the RF amplitude at baseband, and I+ minus I- doubles it.
+DIFFERENTIAL_SHARE = 2 * math.sin(math.pi / 4) / math.pi
+# Antenna and switch noise folding from the odd harmonics of a four-phase
+# mixer, 1 / (M^2 |Sw[1]|^2) with M = 4 (Murphy, section 3.5.4)
+FOLDING = math.pi ** 2 / 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, values):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise MeasurementError("time and values must be equal 1-D arrays of 3 or more points")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasurementError("time is not ascending")
+    return time, values
+
+
+def _window(time, values, start, stop):
+    if not (stop > start):
+        raise MeasurementError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start} to {stop} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    return grid, numpy.interp(grid, time, values)
+
+
+def phasor(time, values, frequency, start, stop):
+    """Complex amplitude of one tone over a window (peak, cosine reference).
+
+    A Hann window keeps a strong tone far away (the LO beside a 2 MHz IF,
+    say) from leaking in. Its nulls fall on whole cycles of the window, so
+    DC and tones spaced by two or more cycles drop out exactly.
+    """
+    time, values = _checked(time, values)
+    if frequency <= 0:
+        raise MeasurementError("frequency must be positive")
+    grid, samples = _window(time, values, start, stop)
+    taper = 0.5 - 0.5 * numpy.cos(2 * math.pi * (grid - start) / (stop - start))
+    carrier = numpy.exp(-2j * math.pi * frequency * grid)
+    return 2 * numpy.trapezoid(samples * taper * carrier, grid) / numpy.trapezoid(taper, grid)
+
+
+def mean(time, values, start, stop):
+    time, values = _checked(time, values)
+    grid, samples = _window(time, values, start, stop)
+    return numpy.trapezoid(samples, grid) / (stop - start)
+
+
+def reflection(v_port, i_port, reference=50.0):
+    """S11 from the port voltage and the current into the port, as phasors."""
+    if i_port == 0:
+        raise MeasurementError("no current into the port")
+    impedance = v_port / i_port
+    gamma = (impedance - reference) / (impedance + reference)
+    return impedance, 20 * math.log10(abs(gamma))
+
+
+def polarity_response(time, values, levels, settle):
+    """Level with test_pol high minus level with test_pol low.
+
+    levels lists (start, stop, polarity) in time order. Each level is averaged
+    after `settle`, and every interior level is compared with the mean of its
+    two neighbours, which removes a linear drift.
+    """
+    time, values = _checked(time, values)
+    if len(levels) < 3:
+        raise MeasurementError("need at least three polarity levels")
+    means = []
+    for index, (start, stop, polarity) in enumerate(levels):
+        if polarity not in (0, 1):
+            raise MeasurementError(f"polarity {polarity} is not 0 or 1")
+        if index and start < levels[index - 1][1]:
+            raise MeasurementError("levels overlap or are out of order")
+        means.append((mean(time, values, start + settle, stop), polarity))
+    steps = []
+    for before, middle, after in zip(means, means[1:], means[2:]):
+        if not (before[1] == after[1] != middle[1]):
+            raise MeasurementError("levels do not alternate")
+        sign = 1 if middle[1] == 1 else -1
+        steps.append(sign * (middle[0] - (before[0] + after[0]) / 2))
+    return float(numpy.mean(steps))
+
+
+def two_point_code(response_low, response_high, top=63):
+    """Code where a response linear in code crosses zero, from codes 0 and top.
+
+    Returns the rounded code and whether the null lay inside the range.
+    """
+    for value in (response_low, response_high):
+        if not math.isfinite(value):
+            raise MeasurementError("response is not finite")
+    if response_low == response_high:
+        raise MeasurementError("equal responses at both ends give no slope")
+    exact = top * response_low / (response_low - response_high)
+    inside = 0 <= exact <= top
+    return int(min(max(round(exact), 0), top)), inside
+
+
+def residual_db(response_code, response_disabled):
+    if response_disabled == 0 or not math.isfinite(response_disabled):
+        raise MeasurementError("no test response with the auxiliary path disabled")
+    if not math.isfinite(response_code):
+        raise MeasurementError("test response at the code is not finite")
+    ratio = abs(response_code) / abs(response_disabled)
+    if ratio == 0:
+        raise MeasurementError("test response at the code is exactly zero")
+    return 20 * math.log10(ratio)
+
+
+def worst(figures, larger_is_worse=True):
+    """Name and value of the worst of several figures."""
+    if not figures:
+        raise MeasurementError("no figures to choose from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    pick = max if larger_is_worse else min
+    name = pick(figures, key=figures.get)
+    return name, figures[name]
+
+
+def noise_factor(*, temperature, source_resistance, main_resistance, series_resistance,
+                 main_transimpedance, aux_transimpedance, aux_transconductance,
+                 main_baseband_noise, other_baseband_noise, gm_input_noise):
+    """Estimated noise factor of the noise-cancelling receiver at one IF.
+
+    Follows Murphy, sections 3.5.4 and 3.7, for a resistive RF node:
+    antenna, switch and matching-resistor noise fold from the odd LO
+    harmonics like the antenna's own, the main-path baseband noise is
+    cancelled in the same ratio as a series source in the main path, and
+    the transconductor's input noise and the rest of the baseband are not
+    cancelled.
+
+    main_resistance is the switch plus matching resistance Rm seen from
+    the RF node; series_resistance is its noisy part. The transimpedances
+    are complex, from a differential baseband current into the main or
+    auxiliary TIA inputs to the output, with the summer and weight in
+    place. aux_transconductance is the transconductor's output current per
+    RF node volt as delivered into the auxiliary mixer. Noise densities are
+    V/sqrt(Hz) at the output, except gm_input_noise at the transconductor
+    input.
+    """
+    values = dict(temperature=temperature, source_resistance=source_resistance,
+                  main_resistance=main_resistance, series_resistance=series_resistance,
+                  aux_transconductance=aux_transconductance,
+                  main_baseband_noise=main_baseband_noise,
+                  other_baseband_noise=other_baseband_noise, gm_input_noise=gm_input_noise)
+    for name, value in values.items():
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"{name} must be finite and not negative, not {value}")
+    if temperature <= 0 or source_resistance <= 0 or main_resistance <= 0:
+        raise MeasurementError("temperature and resistances must be positive")
+    if not (numpy.isfinite(main_transimpedance) and numpy.isfinite(aux_transimpedance)):
+        raise MeasurementError("transimpedance is not finite")
+    if main_transimpedance == 0:
+        raise MeasurementError("main transimpedance is zero")
+
+    four_kt = 4 * BOLTZMANN * temperature
+    loop = main_resistance + source_resistance
+    share = DIFFERENTIAL_SHARE / loop
+
+    # signal from the source EMF, and a source in series with the main path
+    signal = share * (main_transimpedance - aux_transconductance * main_resistance * aux_transimpedance)
+    series = share * (main_transimpedance + aux_transconductance * source_resistance * aux_transimpedance)
+    if abs(signal) == 0:
+        raise MeasurementError("the paths cancel the signal")
+    cancellation = abs(series / (share * main_transimpedance))
+
+    reference = abs(signal) ** 2 * four_kt * source_resistance
+    contributions = {
+        "antenna": FOLDING * reference,
+        "switch_and_rt": FOLDING * abs(series) ** 2 * four_kt * series_resistance,
+        "main_baseband": (cancellation * main_baseband_noise) ** 2,
+        "other_baseband": other_baseband_noise ** 2,
+        "transconductor": FOLDING * (DIFFERENTIAL_SHARE * aux_transconductance
+                                     * abs(aux_transimpedance) * gm_input_noise) ** 2,
+    }
+    factor = sum(contributions.values()) / reference
+    shares = {name: value / reference for name, value in contributions.items()}
+    return factor, abs(signal), cancellation, shares
+
+
+def noise_groups(text, tolerance=0.01):
+    """Output noise density per top-level instance from ngspice's noise1 print.
+
+    ngspice prints each device's total (onoise.m.PATH for a MOS,
+    onoise_r.PATH for a resistor) and then its generators, which are left
+    out. The groups must add up, in power, to onoise_spectrum.
+    """
+    totals = {}
+    spectrum = None
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2 or not parts[0].strip().startswith("onoise"):
+            continue
+        name = parts[0].strip()
+        try:
+            value = float(parts[1])
+        except ValueError as error:
+            raise MeasurementError(f"unreadable noise line: {line.strip()}") from error
+        if name == "onoise_spectrum":
+            spectrum = value
+            continue
+        if name.startswith("onoise.m."):
+            path = name[len("onoise.m."):].split(".")
+            if not path[-1].startswith("msky130"):
+                continue
+        elif name.startswith("onoise_r."):
+            path = name[len("onoise_r."):].split(".")
+            if path[-1].endswith(("_1overf", "_thermal")):
+                continue
+        elif name.startswith("onoise_") or name.startswith("onoise."):
+            raise MeasurementError(f"noise source of an unknown kind: {name}")
+        else:
+            continue
+        totals[tuple(path)] = value
+    if spectrum is None or not totals:
+        raise MeasurementError("no onoise_spectrum or no device totals in the noise print")
+    groups = {}
+    for path, value in totals.items():
+        groups[path[0]] = groups.get(path[0], 0.0) + value ** 2
+    power = sum(groups.values())
+    if abs(math.sqrt(power) - spectrum) > tolerance * spectrum:
+        raise MeasurementError(f"device totals add to {math.sqrt(power):.4g}, not {spectrum:.4g} V/sqrt(Hz)")
+    return {group: math.sqrt(value) for group, value in groups.items()}, spectrum

@@ -1,0 +1,159 @@
+import math
+
+import measure
+import spice
+
+LO_FREQUENCY = 433.92e6
+CLOCK_PERIOD = 32 / LO_FREQUENCY
+# one settle period of the calibration, 4 clock cycles
+LEVEL = 4 * CLOCK_PERIOD
+# each polarity level is read over its last stretch, as the comparator is
+LEVEL_SETTLE = 230e-9
+EDGE = 100e-12
+TOP_CODE = 63
+# levels in each state of a test-response transient: one to settle, then a
+# high, a low and a high that are read
+SEGMENT = 4
+
+
+def bits(code, width=6):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> index) & 1 for index in reversed(range(width))]
+
+
+def static_controls(code, phase=0, aux_en=1, test_en=0, track=0, strobe=0):
+    lines = []
+    for index, bit in zip(range(5, -1, -1), bits(code)):
+        lines.append(f"vcode{index} code{index} 0 {{vdd*{bit}}}")
+    for index, bit in zip((1, 0), bits(phase, 2)):
+        lines.append(f"vphase{index} phase{index} 0 {{vdd*{bit}}}")
+    for name, value in (("aux_en", aux_en), ("test_en", test_en), ("track", track), ("strobe", strobe)):
+        lines.append(f"v{name} {name} 0 {{vdd*{value}}}")
+    return "\n".join(lines)
+
+
+def stepped(name, first, second, at):
+    """A control pin that changes from one logic level to another at a time."""
+    vdd = spice.corner_vdd()
+    a, b = vdd * first, vdd * second
+    return f"v{name} {name} 0 pwl(0 {a} {at:.6e} {a} {at + EDGE:.6e} {b})"
+
+
+def stepped_code(first, second, at):
+    return "\n".join(stepped(f"code{index}", a, b, at)
+                     for index, a, b in zip(range(5, -1, -1), bits(first), bits(second)))
+
+
+def polarity_square(count):
+    """test_pol low for the first level, then alternating; and the schedule."""
+    line = (f"vtest_pol test_pol 0 pulse(0 {{vdd}} {LEVEL:.6e} {EDGE:.1e} {EDGE:.1e} "
+            f"{LEVEL - EDGE:.6e} {2 * LEVEL:.6e})")
+    levels = [(index * LEVEL, (index + 1) * LEVEL, index % 2) for index in range(count)]
+    return line, levels
+
+
+def supply():
+    return "vsupply vdd 0 {vdd}\niref vdd ibias 20u"
+
+
+def transient(stop, step=50e-12):
+    # a little past the last window, which must not be cut by rounding
+    return f"tran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
+
+
+def test_response_pair(name, first_controls, switch_lines, switch_at_level, count, replace=None):
+    """One transient with the test current toggling, switched from one state to
+    another at a level boundary. Returns the test response in each state."""
+    square, levels = polarity_square(count)
+    body = "\n".join([
+        supply(),
+        ".include " + str(spice.ROOT / "benches" / "frame.inc"),
+        first_controls,
+        switch_lines,
+        square,
+        "vant ant_s 0 0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save v(out_ip) v(out_in)",
+        transient(count * LEVEL),
+        "let out_i = v(out_ip) - v(out_in)",
+        f"wrdata {name}.txt out_i",
+        ".endc",
+    ])
+    text = spice.deck(f"{name} test response", body, replace=replace)
+    spice.run(name, text)
+    columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
+    # the first level of each state only settles
+    first = levels[1:switch_at_level]
+    second = levels[switch_at_level + 1:]
+    return (measure.polarity_response(columns["time"], columns["out_i"], first, LEVEL_SETTLE),
+            measure.polarity_response(columns["time"], columns["out_i"], second, LEVEL_SETTLE))
+
+
+def two_point_trim(phase=0):
+    """Two-point transistor trim: test response at codes 0 and 63, interpolated."""
+    switch = SEGMENT
+    at = switch * LEVEL
+    controls = "\n".join(line for line in static_controls(0, phase, 1, 1).splitlines()
+                         if not line.startswith("vcode"))
+    low, high = test_response_pair("trim", controls, stepped_code(0, TOP_CODE, at), switch, 2 * switch)
+    code, inside = measure.two_point_code(low, high, TOP_CODE)
+    return code, inside, low, high
+
+
+def residual(code, phase=0, name="residual"):
+    """Test response at a code and with the auxiliary path disabled."""
+    switch = SEGMENT
+    at = switch * LEVEL
+    controls = "\n".join(line for line in static_controls(code, phase, 1, 1).splitlines()
+                         if not line.startswith("vaux_en"))
+    at_code, disabled = test_response_pair(name, controls, stepped("aux_en", 1, 0, at), switch, 2 * switch)
+    return at_code, disabled, measure.residual_db(at_code, disabled)
+
+
+def dbm_to_peak(dbm, resistance=50.0):
+    """Peak EMF of a matched source that delivers this power."""
+    return 2 * math.sqrt(2 * resistance * 10 ** (dbm / 10) * 1e-3)
+
+
+IDEAL_TEST_CURRENT = 0.6e-3
+
+
+def with_ideal_test_source(name):
+    """A copy of the receiver with an ideal floating test current across each
+    main I input resistor, toggling with test_pol's schedule.
+
+    This is the voltage It x Rt in series with the main path that the noise
+    of Rt sees, so the residual it leaves is the true distance from the noise
+    null, whatever the injector's own source-sink mismatch.
+    """
+    level = LEVEL
+    current = IDEAL_TEST_CURRENT
+    wave = (f"pulse({-current:.4e} {current:.4e} {level:.6e} {EDGE:.1e} {EDGE:.1e} "
+            f"{level - EDGE:.6e} {2 * level:.6e})")
+    text = (spice.ROOT / "netlist" / "ftnc_rx.spice").read_text()
+    marker = ".ends ftnc_rx"
+    if text.count(marker) != 1:
+        raise spice.SimulationError("ftnc_rx level has no single .ends ftnc_rx")
+    sources = ("* ideal series test voltage, bench only\n"
+               f"iideal_p xip gip {wave}\n"
+               f"iideal_n gin xin {wave}\n")
+    path = spice.environment()[2] / f"{name}_ftnc_rx.spice"
+    path.write_text(text.replace(marker, sources + marker))
+    return path
+
+
+def ideal_residual(code, phase=0, name="ideal_residual"):
+    """Residual at a code for the ideal series test voltage, the injector off."""
+    switch = SEGMENT
+    at = switch * LEVEL
+    controls = "\n".join(line for line in static_controls(code, phase, 1, 0).splitlines()
+                         if not line.startswith("vaux_en"))
+    copy = with_ideal_test_source(name)
+    at_code, disabled = test_response_pair(name, controls, stepped("aux_en", 1, 0, at), switch, 2 * switch,
+                                           replace={"ftnc_rx": copy})
+    return at_code, disabled, measure.residual_db(at_code, disabled)

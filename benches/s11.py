@@ -1,0 +1,42 @@
+import os
+import sys
+from pathlib import Path
+
+import measure
+import spice
+
+TONES = {"400": 400e6, "436": 435.92e6, "470": 470e6}
+START = 0.6e-6
+STOP = 1.6e-6
+SOURCE_RESISTANCE = 50.0
+
+
+def reflections(columns):
+    time = columns["time"]
+    figures = {}
+    for label, frequency in TONES.items():
+        port = measure.phasor(time, columns["v(ant)"], frequency, START, STOP)
+        source = measure.phasor(time, columns["v(ant_s)"], frequency, START, STOP)
+        current = (source - port) / SOURCE_RESISTANCE
+        figures[label] = measure.reflection(port, current)
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = spice.read_columns(folder / "s11.txt", ["v(ant_s)", "v(ant)"])
+    figures = reflections(columns)
+    for label, (impedance, s11) in figures.items():
+        spice.emit(f"s11_{label}_db", s11)
+        spice.emit(f"zin_{label}_real_ohm", impedance.real)
+        spice.emit(f"zin_{label}_imag_ohm", impedance.imag)
+    _, worst = measure.worst({label: s11 for label, (_, s11) in figures.items()})
+    spice.emit("s11_db", worst)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"s11: {error}", file=sys.stderr)
+        sys.exit(1)

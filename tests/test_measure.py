@@ -1,0 +1,219 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def uneven_time(stop, points, seed=7):
+    """A time axis with uneven steps, as a transient writes it."""
+    generator = numpy.random.default_rng(seed)
+    steps = generator.uniform(0.3, 1.7, points)
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    return time * stop / time[-1]
+
+
+class Phasor(unittest.TestCase):
+    def test_known_tone(self):
+        time = uneven_time(2e-6, 40000)
+        values = 0.3 * numpy.cos(2 * math.pi * 2e6 * time + 0.4) + 0.05
+        value = measure.phasor(time, values, 2e6, 1e-6, 2e-6)
+        self.assertAlmostEqual(abs(value), 0.3, delta=0.3e-3)
+        self.assertAlmostEqual(numpy.angle(value), 0.4, delta=2e-3)
+
+    def test_sine_lags_cosine(self):
+        time = uneven_time(1e-6, 20000)
+        value = measure.phasor(time, numpy.sin(2 * math.pi * 5e6 * time), 5e6, 0, 1e-6)
+        self.assertAlmostEqual(numpy.angle(value), -math.pi / 2, delta=2e-3)
+
+    def test_rejects_neighbour_tone(self):
+        time = uneven_time(1e-6, 200000)
+        values = numpy.cos(2 * math.pi * 433.92e6 * time) + 1e-3 * numpy.cos(2 * math.pi * 435.92e6 * time)
+        value = measure.phasor(time, values, 435.92e6, 0, 1e-6)
+        self.assertAlmostEqual(abs(value), 1e-3, delta=0.01e-3)
+
+    def test_garbled(self):
+        time = uneven_time(1e-6, 100)
+        values = numpy.ones_like(time)
+        values[5] = math.nan
+        with self.assertRaises(MeasurementError):
+            measure.phasor(time, values, 1e6, 0, 1e-6)
+        with self.assertRaises(MeasurementError):
+            measure.phasor(time, numpy.ones_like(time), 1e6, 0, 2e-6)
+        with self.assertRaises(MeasurementError):
+            measure.phasor(time[::-1], numpy.ones_like(time), 1e6, 0, 1e-6)
+        with self.assertRaises(MeasurementError):
+            measure.phasor(time, numpy.ones(5), 1e6, 0, 1e-6)
+
+
+class Reflection(unittest.TestCase):
+    def test_known_loads(self):
+        impedance, s11 = measure.reflection(1.0, 1 / 100)
+        self.assertAlmostEqual(impedance, 100)
+        self.assertAlmostEqual(s11, 20 * math.log10(1 / 3), places=6)
+        impedance, s11 = measure.reflection(1.0, 1 / 25)
+        self.assertAlmostEqual(s11, 20 * math.log10(1 / 3), places=6)
+        _, s11 = measure.reflection(1.0, 1 / 45)
+        self.assertAlmostEqual(s11, 20 * math.log10(5 / 95), places=6)
+
+    def test_current_sign(self):
+        # current taken out of the port instead of into it
+        _, s11 = measure.reflection(1.0, -1 / 100)
+        self.assertGreater(s11, 0)
+
+    def test_no_current(self):
+        with self.assertRaises(MeasurementError):
+            measure.reflection(1.0, 0)
+
+
+class PolarityResponse(unittest.TestCase):
+    def square(self, response, drift, first=0, count=6, half=300e-9):
+        time = uneven_time(count * half, 30000)
+        polarity = ((time // half).astype(int) + first) % 2
+        values = 0.6 + drift * time + response * (polarity - 0.5)
+        levels = [(k * half, (k + 1) * half, (k + first) % 2) for k in range(count)]
+        return time, values, levels
+
+    def test_known_step_with_drift(self):
+        time, values, levels = self.square(0.08, drift=2e4)
+        self.assertAlmostEqual(measure.polarity_response(time, values, levels, 100e-9), 0.08, delta=1e-4)
+
+    def test_sign_follows_polarity(self):
+        time, values, levels = self.square(-0.03, drift=-1e4, first=1)
+        self.assertAlmostEqual(measure.polarity_response(time, values, levels, 100e-9), -0.03, delta=1e-4)
+
+    def test_bad_schedule(self):
+        time, values, levels = self.square(0.08, drift=0)
+        with self.assertRaises(MeasurementError):
+            measure.polarity_response(time, values, levels[:2], 100e-9)
+        broken = list(levels)
+        broken[2] = (broken[2][0], broken[2][1], broken[1][2])
+        with self.assertRaises(MeasurementError):
+            measure.polarity_response(time, values, broken, 100e-9)
+        with self.assertRaises(MeasurementError):
+            measure.polarity_response(time, values, [(0, 1, 2)] * 3, 0)
+
+
+class TwoPointCode(unittest.TestCase):
+    def test_interpolates(self):
+        self.assertEqual(measure.two_point_code(1.0, -0.5), (42, True))
+        self.assertEqual(measure.two_point_code(-0.5, 1.0), (21, True))
+
+    def test_clamps_outside(self):
+        self.assertEqual(measure.two_point_code(1.0, 0.5), (63, False))
+        self.assertEqual(measure.two_point_code(-0.2, -1.0), (0, False))
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            measure.two_point_code(0.3, 0.3)
+        with self.assertRaises(MeasurementError):
+            measure.two_point_code(math.nan, 0.3)
+
+
+class Residual(unittest.TestCase):
+    def test_ratio(self):
+        self.assertAlmostEqual(measure.residual_db(0.015, -0.15), -20, places=9)
+        self.assertAlmostEqual(measure.residual_db(-0.3, 0.15), 20 * math.log10(2), places=9)
+
+    def test_missing_reference(self):
+        with self.assertRaises(MeasurementError):
+            measure.residual_db(0.01, 0)
+        with self.assertRaises(MeasurementError):
+            measure.residual_db(math.nan, 0.1)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(measure.worst({"a": -9.0, "b": -12.0}), ("a", -9.0))
+        self.assertEqual(measure.worst({"b": -12.0, "a": -9.0}), ("a", -9.0))
+        self.assertEqual(measure.worst({"a": 50.0, "b": 61.0}, larger_is_worse=False), ("a", 50.0))
+        self.assertEqual(measure.worst({"b": 61.0, "a": 50.0}, larger_is_worse=False), ("a", 50.0))
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            measure.worst({})
+        with self.assertRaises(MeasurementError):
+            measure.worst({"a": math.nan})
+
+
+class NoiseFactor(unittest.TestCase):
+    base = dict(temperature=300.0, source_resistance=50.0, main_resistance=50.0,
+                series_resistance=50.0, main_transimpedance=-2000.0, aux_transimpedance=0.0,
+                aux_transconductance=0.05, main_baseband_noise=0.0, other_baseband_noise=0.0,
+                gm_input_noise=0.0)
+
+    def test_mixer_first(self):
+        factor, gain, cancellation, _ = measure.noise_factor(**self.base)
+        self.assertAlmostEqual(factor, 2 * math.pi ** 2 / 8, places=9)
+        self.assertAlmostEqual(gain, 2 * math.sin(math.pi / 4) / math.pi * 2000 / 100, places=9)
+        self.assertAlmostEqual(cancellation, 1.0)
+
+    def test_cancelled_leaves_transconductor(self):
+        four_kt = 4 * measure.BOLTZMANN * 300.0
+        settings = dict(self.base)
+        settings["aux_transimpedance"] = 2000.0 / (0.05 * 50.0)
+        settings["gm_input_noise"] = math.sqrt(four_kt / 0.05)
+        settings["main_baseband_noise"] = 1e-6
+        factor, gain, cancellation, shares = measure.noise_factor(**settings)
+        self.assertAlmostEqual(cancellation, 0.0, places=12)
+        self.assertAlmostEqual(factor, math.pi ** 2 / 8 * (1 + 1 / (0.05 * 50)), places=9)
+        # noise cancelling doubles the gain of a matched mixer-first path
+        self.assertAlmostEqual(gain, 2 * 2 * math.sin(math.pi / 4) / math.pi * 2000 / 100, places=9)
+        self.assertAlmostEqual(shares["main_baseband"], 0.0)
+
+    def test_wrong_sign_of_weight_adds_noise(self):
+        settings = dict(self.base)
+        settings["aux_transimpedance"] = -2000.0 / (0.05 * 50.0)
+        with self.assertRaises(MeasurementError):
+            measure.noise_factor(**settings)
+        settings["aux_transimpedance"] = -1000.0 / (0.05 * 50.0)
+        factor, _, cancellation, _ = measure.noise_factor(**settings)
+        self.assertAlmostEqual(cancellation, 1.5)
+        self.assertGreater(factor, 2 * math.pi ** 2 / 8)
+
+    def test_garbled(self):
+        for name, value in (("series_resistance", -1.0), ("gm_input_noise", math.nan),
+                            ("main_transimpedance", 0.0), ("temperature", 0.0)):
+            settings = dict(self.base)
+            settings[name] = value
+            with self.assertRaises(MeasurementError, msg=name):
+                measure.noise_factor(**settings)
+
+
+class NoiseGroups(unittest.TestCase):
+    text = (CASES / "noise_print_two_stages.txt").read_text()
+
+    def test_two_stages(self):
+        groups, spectrum = measure.noise_groups(self.text)
+        self.assertEqual(sorted(groups), ["x1", "x2"])
+        first = math.sqrt(1.360950e-08 ** 2 + 1.619579e-09 ** 2 + 5.002174e-10 ** 2)
+        second = math.sqrt(2.043321e-08 ** 2 + 1.375817e-09 ** 2 + 4.366981e-10 ** 2)
+        self.assertAlmostEqual(groups["x1"], first, delta=1e-12)
+        self.assertAlmostEqual(groups["x2"], second, delta=1e-12)
+        self.assertAlmostEqual(spectrum, 2.465139e-08)
+
+    def test_missing_device_breaks_the_sum(self):
+        lines = [line for line in self.text.splitlines()
+                 if not line.startswith("onoise.m.x2.xm1.msky130_fd_pr__nfet_01v8 ")]
+        with self.assertRaises(MeasurementError):
+            measure.noise_groups("\n".join(lines))
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            measure.noise_groups(self.text.replace("= 2.043321e-08", "= 2.0433x21e-08"))
+        with self.assertRaises(MeasurementError):
+            measure.noise_groups("onoise.q.x1.q1 = 1e-9\nonoise_spectrum = 1e-9\n")
+        with self.assertRaises(MeasurementError):
+            measure.noise_groups("")
+
+
+if __name__ == "__main__":
+    unittest.main()

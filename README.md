@@ -1,0 +1,69 @@
+# baofrontend
+
+baofrontend is the receive front end of a sub-GHz ISM radio SoC on SKY130: a frequency-translational noise-cancelling receiver (FTNC) for 433.92 MHz that trims its own cancellation at start-up. A mixer-first main path gives the 50 ohm match. An auxiliary class-AB transconductor senses the RF node and drives its own passive mixer, and the two paths are recombined at baseband with the weight that cancels the main path's noise (Murphy, Noise in Large-Signal, Time-Varying RF CMOS Circuits, chapters 2 and 3). At start-up a test current injected across the main path's input resistors, a CDS sampler, a StrongARM comparator and a successive-approximation controller find that weight.
+
+```
+                 lo0 lo90 lo180 lo270 (25 %, from the SoC)
+ rf --+-- main quad (4 x nfet_01v8) --x-- Rt --g-- main TIA I,Q ------------------+
+      |                 test_injector: floating current across Rt (I)           +-- summer I -- out_i -- cds_sampler + strongarm -- cmp
+      +=|C|= gm_classab ===== aux quads (5 x 4 nfet_01v8) -- aux TIA I,Q --------+   weight_dac: code[5:0], phase[1:0], aux_en
+      |      split gates, current from ibias, output held at VCM by a slow loop  +-- summer Q -- out_q
+ bias: VCM (about 0.6 V) and every bias current from the 20 uA ibias
+ ftnc_cal (SystemVerilog): clk, rst_n, start, cmp -> code[5:0], test_en, test_pol, track, strobe, done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | in | RF input, DC-coupled inside the IP; AC-couple it outside (the benches use 100 pF) |
+| lo0, lo90, lo180, lo270 | in | 25 % LO phases at 433.92 MHz, 0 to VDD |
+| out_ip, out_in, out_qp, out_qn | out | differential I and Q baseband, common mode about 0.6 V |
+| code5 .. code0 | in | auxiliary weight, from the controller |
+| phase1, phase0 | in | static phase correction of the auxiliary path, 0 for none |
+| aux_en | in | low disables the auxiliary path (mixer-first mode) |
+| test_en, test_pol | in | test current on and its polarity, from the controller |
+| track, strobe | in | CDS track and comparator strobe, from the controller |
+| cmp | out | comparator decision |
+| ibias | in | 20 uA reference current into the pin |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+The controller `ftnc_cal` runs on clk at 13.56 MHz (LO/32). After a rising edge of start it toggles the test current for 16 cycles, then decides bit 5 down to bit 0, each from two strobes with the polarity order reversed. It raises done after about 8.9 us and holds the code.
+
+Two rules bind the SoC during calibration:
+
+- The LO must run before start, because the RF node and the loops settle during the warm-up only.
+- From start until done the RF input must see a signal-free 50 ohm termination. A signal at the antenna adds to the CDS difference, and a bit decided wrongly is never revisited.
+
+## Commands
+
+The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), xschem, Icarus Verilog, GNU make, Python 3 with numpy, and `signoff`, the sign-off tool. Only the last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds everything and runs the receiver's main job at typical: the self-calibration from reset (code and residual) and a received tone (gain) |
+| `make test` | builds everything, runs the unit tests and the calibration-loop test, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`; this is what `.ci/run` calls |
+
+`make` alone netlists the xschem cells into `build/cells/` and compiles the controller for ngspice into `build/rtl/`.
+
+## Benches
+
+Every bench feeds the RF pin from a 50 ohm source through a 100 pF block and 0.3 pF of pad, drives the LO through 20 ohm with about 50 ps edges, and loads the outputs with 0.5 pF. The command benches that need the operating code first run the two-point transistor trim (the test response at codes 0 and 63 in one transient, interpolated), which stands in for the model's search until the model is built.
+
+BENCH_TABLE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells |
+| netlist/ | SPICE levels: rf_core, tia_main, tia_aux, summer, ftnc_rx |
+| rtl/ | the calibration controller |
+| benches/ | decks, command benches and their measurement code |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests, test cases and planted faults |
+| doc/ | design review and design notes |

@@ -1,0 +1,38 @@
+# Design notes
+
+Each note is a failure that a simulation showed on the way, with its cause and the fix that the design now carries. Figures are from the schematic.
+
+## Bias and transconductor
+
+- The transconductor output sat at 0.67 V at tt and 0.85 V at ff_hot, with the bias loop at the end of its range. The pfet replica runs at about 0.9 V Vsd against 1.2 V for the main pfet, so at L = 0.15 um the mirror ratio came out near 1:30 instead of 1:20, and the fixed 75 % share of the pfet current was too large. We cut the fixed share (MNF W = 1.5 um) and widened the share that the loop controls (MNC W = 10 um, L = 1 um).
+- The loop amplifier gave 9 mV of offset in a mismatch sample. A pair of W = 2 um, L = 4 um brings it to 5.3 mV for one degree less phase margin.
+
+## Injector
+
+- The sink came out 46 % stronger than the source. The sink's reference mirror bypassed the always-on copy of the enable switch, which drops 40 mV. Both reference mirrors now sit behind one copy of double width, at L = 1 um, and the source-sink difference fell from 60 to 30 uA at tt.
+- The difference that remains (8 to 47 uA over corners and two mismatch samples) is harmless because the polarity exchanges source and sink between g and x on the same side. It is a constant common-mode current into the main TIA, which moves by less than 0.4 uA when test_pol flips, so the CDS removes it.
+
+## OTA, TIAs and summer
+
+- A plain lvt pair with a common-source second stage gave 35 dB into 1 kohm, because gm/gds of pfet_01v8_lvt is about 20 at L = 0.5 um. The first stage is now a folded cascode.
+- The main TIA latched at its top rail at ss_cold through positive common-mode feedback once the input pair turned off. Two tail-dump transistors with their gates at 0.45 VDD now catch the pair before it turns off.
+- The output common mode was 35 to 60 mV off, because the CMFB carried every mirror error. A 1/10 replica now supplies 80 % of the fold current and the resistive sense only 20 %, with identical mirror fingers. A replica with different finger widths was 10 % off.
+- The cascoded replica diode could start dead. Its currents are now injected at the top of the cascode.
+- The auxiliary TIA's common-mode margin was 44 deg with 30 % CMFB authority. At 20 % it is 57 deg.
+- The auxiliary TIA's differential margin was 52 deg, because 1.1 nF per side puts the crossover close to the zero of Cf. A 5 ohm resistor between the input capacitors and the OTA adds a zero near 30 MHz and gives 68 deg.
+- The summer's differential margin was 45 to 48 deg at ss_cold, because Csf takes the high-frequency feedback factor to one. 330 ohm in series with Csf holds it below one.
+
+## Comparator and CDS
+
+- An lvt input pair of 8 x 0.5 um had about 13 mV offset sigma, because pfet_01v8_lvt matches about twice as badly as pfet_01v8. The pair is now 48 um2.
+- A pfet_01v8 pair matched better but made no decision within 20 ns at ss_cold, because at a 0.6 V input common mode it has no overdrive. The pair is lvt again.
+- With a strong tail the offset sigma stayed near 7 mV. The small reset transistors were still on while the tail turned on, so their mismatch decided which side was released first. The tail gate is now delayed by two inverters and the resets are 1 x 0.5 um, which gives 2.5 mV sigma.
+
+## Benches
+
+- The first trim deck left the antenna port floating. ngspice warned of a singular matrix at node ant, the RF node saw no 50 ohm, and the test response grew with the weight instead of nulling. Every test-response deck now drives the antenna port, and the runner fails a run on a singular-matrix warning.
+- With trtol = 20 and a 200 ps step limit the conversion gain at code 39 read 26.9 dB, against 29.7 dB with the defaults and a 100 ps limit, and 30.04 dB with 50 ps and 25 ps. Every receiver transient now uses the default tolerances and a 50 ps step limit.
+- LO pulses made eight breakpoints in every LO cycle, and the simulator restarted with small steps at each. The bench LO is a tanh-shaped 25 % pulse with about 50 ps edges, which has no breakpoints and needs about half the time points.
+- Any XSPICE bridge in a deck more than doubles the time points of the transistor-level receiver, even with its input static. The selfcal bench carries that cost, and no other bench has a bridge.
+- ngspice lower-cases the file name in the d_cosim model line, so a project path with capitals broke the controller. The benches copy the built controller beside the deck under a lower-case name.
+- ngspice's `compose ... values` misread values with a suffix such as 50m, so the calibration-loop bench prints the plant's measured null and offset instead of the set ones.
