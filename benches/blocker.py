@@ -1,7 +1,3 @@
-import sys
-
-import numpy
-
 import gain
 import measure
 import receiver
@@ -12,10 +8,7 @@ OFFSET = 20e6
 
 
 def main():
-    code, inside, _, _ = receiver.two_point_trim()
-    spice.emit("trim_code", code)
-    if not inside:
-        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    code = receiver.trimmed_code()
 
     clean_db, _ = gain.tone_gain(code, name="clean")
     spice.emit("gain_clean_db", clean_db)
@@ -27,9 +20,9 @@ def main():
         blocked_db, columns = gain.tone_gain(code, name=f"blocker_{label}",
                                              blocker=(BLOCKER_DBM, frequency))
         drops[label] = clean_db - blocked_db
-        window = columns["time"] >= gain.SETTLE
-        gm_out = columns["gm_out"][window]
-        swings[label] = float(numpy.max(numpy.abs(gm_out - numpy.mean(gm_out))))
+        # the blocker's own component, apart from the LO edges at the same node
+        swings[label] = abs(measure.phasor(columns["time"], columns["gm_out"], frequency,
+                                           gain.SETTLE, gain.SETTLE + gain.WINDOW))
         spice.emit(f"gain_{label}_db", blocked_db)
         spice.emit(f"gain_drop_{label}_db", drops[label])
         spice.emit(f"gm_out_swing_{label}_mv", 1e3 * swings[label])
@@ -38,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"blocker: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("blocker", main)

@@ -1,5 +1,4 @@
 import math
-import sys
 
 import measure
 import receiver
@@ -49,19 +48,10 @@ def tone_gain(code, name="gain", blocker=None, phase=0):
 
 
 def main():
-    code, inside, low, high = receiver.two_point_trim()
-    spice.emit("trim_code", code)
-    spice.emit("trim_response_code0_mv", 1e3 * low)
-    spice.emit("trim_response_code63_mv", 1e3 * high)
-    if not inside:
-        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    code = receiver.trimmed_code()
     gain_db, _ = tone_gain(code)
     spice.emit("gain_db", gain_db)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"gain: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("gain", main)

@@ -397,8 +397,16 @@ def main():
     # Each ac run repeats the operating point, and from a cold start that takes
     # gmin stepping. The first deck finds it once and the second starts from it.
     raw = workdir / "loops_op.raw"
+    # the frame's guesses, and the VCM guess for every amplifier output that the
+    # probes bring to the top
+    guesses = [line for line in (spice.ROOT / "benches" / "frame.inc").read_text().splitlines()
+               if line.startswith(".nodeset")]
+    vcm_guess = next(line.split("=")[1] for line in guesses if line.startswith(".nodeset v(xrx.vcm)="))
+    named = {line.split("(")[1].split(")")[0] for line in guesses}
+    guesses += [f".nodeset v({net})={vcm_guess}" for net in extra_nets
+                if f"xrx.{net}" in named or (net.endswith("__drive") and not net.startswith("gm_bias"))]
     control_op = [".control", "op", "set filetype=ascii", f"write {raw}", ".endc"]
-    spice.run("loops_op", spice.deck(title, "\n".join(body + control_op)), workdir=workdir)
+    spice.run("loops_op", spice.deck(title, "\n".join(body + guesses + control_op)), workdir=workdir)
     if not raw.is_file():
         raise LoopError("no operating point written")
     (workdir / "loops_nodeset.inc").write_text("\n".join(nodesets(raw.read_text())) + "\n")
@@ -426,8 +434,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (LoopError, spice.SimulationError, OSError) as error:
-        print(f"loops: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("loops", main, errors=(LoopError, OSError))

@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import measure
 import receiver
@@ -10,9 +9,11 @@ IF = 1e6
 RF = receiver.LO_FREQUENCY + IF
 SOURCE_RESISTANCE = 50.0
 PHASES = 4
-# bias cell ports, and the 20 uA reference
-BIAS = "iref vdd ibias 20u\nxbias ibias vcm ib_gm ib_inj ib_mi ib_mq ib_ai ib_aq ib_si ib_sq vdd 0 bias"
-NOISE_PRINT = ["setplot noise1", "print all"]
+# bias cell ports, and the 20 uA reference. VCM is a high-impedance node, so
+# the bench's own terminations return to a buffered copy of it (vt).
+BIAS = ("iref vdd ibias 20u\nxbias ibias vcm ib_gm ib_inj ib_mi ib_mq ib_ai ib_aq ib_si ib_sq vdd 0 bias\n"
+        "ebuffer vt 0 vcm 0 1")
+NOISE_PRINT = ["print all"]
 
 
 def common(body):
@@ -27,23 +28,24 @@ def transconductor():
     TIAs hold it in the receiver, and on 1 nF that shorts it at RF.
     """
     body = common("\n".join([
-        "vrf rf vcm dc 0 ac 1",
+        "vrf drive 0 dc 0 ac 1",
+        "cdrive drive rf 1u",
+        "rdrive rf vt 1meg noisy=0",
         "xgm rf gm_out vcm ib_gm vdd 0 gm_classab",
-        "rload gm_out vcm 225",
+        "rload gm_out vt 225",
         "rsense gm_out sense 1 noisy=0",
-        "cshort sense vcm 1n",
+        "cshort sense 0 1u",
         "iout 0 gm_out dc 0 ac 0",
         ".control",
         "set num_threads=1",
         "op",
         f"ac lin 1 {RF:.6e} {RF:.6e}",
-        "let gm_s = abs(v(gm_out) - v(sense))",
+        "let gm_s = abs((v(gm_out) - v(sense)) / v(rf))",
         "print gm_s",
         f"noise v(gm_out, sense) vrf lin 1 {RF:.6e} {RF:.6e}",
         "setplot noise1",
         "let gm_noise = inoise_spectrum",
         "print gm_noise",
-        "setplot ac1",
         "alter vrf ac = 0",
         "alter iout ac = 1",
         "alter rsense = 1e12",
@@ -60,7 +62,7 @@ def transconductor():
 def switches():
     """Main and auxiliary switch resistance with lo0 high, channel at VCM."""
     body = common("\n".join([
-        "vrf rf vcm 0",
+        "vrf rf vt 0",
         "vlo0 lo0 0 {vdd}",
         "vlo90 lo90 0 0",
         "vlo180 lo180 0 0",
@@ -69,10 +71,10 @@ def switches():
         "vtest_pol test_pol 0 0",
         "xcore rf lo0 lo90 lo180 lo270 xip xin xqp xqn gip gin aip ain aqp aqn",
         "+ test_en test_pol vcm ib_gm ib_inj vdd 0 rf_core",
-        "rgip gip vcm 30",
-        "rgin gin vcm 30",
+        "rgip gip vt 30",
+        "rgin gin vt 30",
         "cload_aip aip 0 100p",
-        "rload_aip aip vcm 1k",
+        "rload_aip aip vt 1k",
         "imain 0 xip dc 0 ac 1",
         "iaux 0 aip dc 0 ac 0",
         ".control",
@@ -80,11 +82,12 @@ def switches():
         "op",
         f"ac lin 1 {IF:.6e} {IF:.6e}",
         "let rsw_main = abs(v(xip) - v(rf))",
+        "print rsw_main",
         "alter imain ac = 0",
         "alter iaux ac = 1",
         f"ac lin 1 {IF:.6e} {IF:.6e}",
         "let rsw_aux = abs(v(aip) - v(xcore.gm_out))",
-        "print rsw_main rsw_aux",
+        "print rsw_aux",
         ".endc",
     ]))
     values = spice.run("noise_switch", spice.deck("switch resistance", body, levels=("rf_core",)),
@@ -109,12 +112,12 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         "xtia_aq aqp aqn aoqp aoqn vcm ib_aq vdd 0 tia_aux",
         "xsum moip moin aoip aoin aoqp aoqn out_ip out_in",
         "+ code5 code4 code3 code2 code1 code0 phase1 phase0 aux_en vcm ib_si vdd 0 summer",
-        "rterm_xip xip vcm {rterm_main} noisy=0",
-        "rterm_xin xin vcm {rterm_main} noisy=0",
-        "rterm_aip aip vcm {rterm_aux} noisy=0",
-        "rterm_ain ain vcm {rterm_aux} noisy=0",
-        "rterm_aqp aqp vcm {rterm_aux} noisy=0",
-        "rterm_aqn aqn vcm {rterm_aux} noisy=0",
+        "rterm_xip xip vt {rterm_main} noisy=0",
+        "rterm_xin xin vt {rterm_main} noisy=0",
+        "rterm_aip aip vt {rterm_aux} noisy=0",
+        "rterm_ain ain vt {rterm_aux} noisy=0",
+        "rterm_aqp aqp vt {rterm_aux} noisy=0",
+        "rterm_aqn aqn vt {rterm_aux} noisy=0",
         "cout_ip out_ip 0 1.5p",
         "cout_in out_in 0 1.5p",
         "imain_p 0 xip dc 0 ac 0.5",
@@ -127,6 +130,7 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         f"ac lin 1 {IF:.6e} {IF:.6e}",
         "let rt = real((v(xip) - v(gip)) / (0.5 - v(xip) / 1e9))",
         f"let rterm = {PHASES} * ({rsw_main:.6e} + {SOURCE_RESISTANCE}) + {PHASES - 1} * rt",
+        "print rt rterm",
         "alterparam rterm_main = $&rterm",
         "reset",
         "op",
@@ -134,6 +138,7 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         "let zm = v(out_ip) - v(out_in)",
         "let zm_real = real(zm)",
         "let zm_imag = imag(zm)",
+        "print zm_real zm_imag",
         "alter imain_p ac = 0",
         "alter imain_n ac = 0",
         "alter iaux_p ac = 0.5",
@@ -142,7 +147,7 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         "let za = v(out_ip) - v(out_in)",
         "let za_real = real(za)",
         "let za_imag = imag(za)",
-        "print rt rterm zm_real zm_imag za_real za_imag",
+        "print za_real za_imag",
         "echo NOISE ENABLED",
         f"noise v(out_ip, out_in) imain_p lin 1 {IF:.6e} {IF:.6e} 1",
         *NOISE_PRINT,
@@ -166,10 +171,7 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
 
 
 def main():
-    code, inside, _, _ = receiver.two_point_trim()
-    spice.emit("trim_code", code)
-    if not inside:
-        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    code = receiver.trimmed_code()
 
     gm, gm_noise, gm_resistance = transconductor()
     rsw_main, rsw_aux = switches()
@@ -205,17 +207,18 @@ def main():
         **settings)
     print("note: noise figure is an estimate from .noise of the baseband and the switch "
           "resistance through the four-phase noise-folding expression")
+    # the gain from the source EMF, and from the pin as the gain bench takes it
     spice.emit("estimated_gain_db", 20 * math.log10(gain))
+    spice.emit("estimated_pin_gain_db", 20 * math.log10(gain * (rsw_main + rt + SOURCE_RESISTANCE)
+                                                      / (rsw_main + rt)))
     spice.emit("cancellation_db", 20 * math.log10(max(cancellation, 1e-6)))
     for name, share in shares.items():
         spice.emit(f"share_{name}", share)
+    for group, density in sorted(enabled.items()):
+        spice.emit(f"output_noise_{group}_nv", 1e9 * density)
     spice.emit("nf_mixer_first_db", 10 * math.log10(mixer_first))
     spice.emit("nf_db", 10 * math.log10(factor))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("noise", main)

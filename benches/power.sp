@@ -1,4 +1,9 @@
 ftnc_rx supply power while receiving, LO drivers excluded
+.include $ROOT/netlist/rf_core.spice
+.include $ROOT/netlist/tia_main.spice
+.include $ROOT/netlist/tia_aux.spice
+.include $ROOT/netlist/summer.spice
+.include $ROOT/netlist/ftnc_rx.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vdd 0 {vdd}
@@ -25,10 +30,11 @@ vant ant_s 0 sin(0 2e-3 435.92e6)
 
 .control
 set num_threads=1
-save vsupply#branch
-tran 10p 1u 0 40p
+save vsupply#branch v(vdd)
+tran 5p 1u 0 50p
 meas tran supply_current avg i(vsupply) from=0.5u to=1u
-let power_mw = -supply_current * vdd * 1e3
+meas tran supply_voltage avg v(vdd) from=0.5u to=1u
+let power_mw = -supply_current * supply_voltage * 1e3
 print power_mw
 .endc
 .end

@@ -1,5 +1,10 @@
 ftnc_rx start-up after fast and slow supply ramps with the LO static
 .param ramp=2u settle=10u
+.include $ROOT/netlist/rf_core.spice
+.include $ROOT/netlist/tia_main.spice
+.include $ROOT/netlist/tia_aux.spice
+.include $ROOT/netlist/summer.spice
+.include $ROOT/netlist/ftnc_rx.spice
 .include $ROOT/benches/frame.inc
 .param lo_run=0
 

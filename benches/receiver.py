@@ -105,6 +105,17 @@ def two_point_trim(phase=0):
     return code, inside, low, high
 
 
+def trimmed_code(phase=0):
+    """The two-point trim, with its figures printed."""
+    code, inside, low, high = two_point_trim(phase)
+    spice.emit("trim_code", code)
+    spice.emit("trim_response_code0_mv", 1e3 * low)
+    spice.emit("trim_response_code63_mv", 1e3 * high)
+    if not inside:
+        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    return code
+
+
 def residual(code, phase=0, name="residual"):
     """Test response at a code and with the auxiliary path disabled."""
     switch = SEGMENT

@@ -1,16 +1,11 @@
 import os
-import sys
 
-import measure
 import receiver
 import spice
 
 
 def main():
-    code, inside, low, high = receiver.two_point_trim()
-    spice.emit("trim_code", code)
-    if not inside:
-        print(f"note: the null lies outside the code range, code {code} is its nearer end")
+    code = receiver.trimmed_code()
     at_code, disabled, residual_db = receiver.residual(code)
     spice.emit("response_code_mv", 1e3 * at_code)
     spice.emit("response_disabled_mv", 1e3 * disabled)
@@ -24,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"residual: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("residual", main)

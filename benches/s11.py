@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import measure
@@ -35,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"s11: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("s11", main)

@@ -1,4 +1,9 @@
 ftnc_rx input match at 400, 435.92 and 470 MHz with the LO at 433.92 MHz
+.include $ROOT/netlist/rf_core.spice
+.include $ROOT/netlist/tia_main.spice
+.include $ROOT/netlist/tia_aux.spice
+.include $ROOT/netlist/summer.spice
+.include $ROOT/netlist/ftnc_rx.spice
 .include $ROOT/benches/frame.inc
 
 vsupply vdd 0 {vdd}
@@ -32,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ant_s) v(ant)
-tran 10p 1.6u 0 40p
+tran 5p 1.6u 0 50p
 wrdata s11.txt v(ant_s) v(ant)
 .endc
 .end

@@ -1,7 +1,5 @@
 import shutil
-import sys
 
-import measure
 import receiver
 import spice
 
@@ -48,7 +46,9 @@ def calibrate(phase=0):
         ".control",
         "set num_threads=1",
         "save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(test_en)",
-        receiver.transient(STOP),
+        # the decisions need no more than this step, and the long mixed-signal
+        # run is the slowest in the project
+        receiver.transient(STOP, step=100e-12),
         "let final = length(time) - 1",
         *[f"let code{index}_v = v(code{index})[final]" for index in range(6)],
         "let done_v = v(done)[final]",
@@ -81,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"selfcal: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main("selfcal", main)

@@ -131,3 +131,14 @@ def emit(name, value, digits=5):
     if not math.isfinite(value):
         raise SimulationError(f"{name} is {value}")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(name, body, errors=()):
+    """Run a command bench's body; any failure prints one line and exits 1."""
+    import sys
+
+    try:
+        body()
+    except (SimulationError, ValueError, KeyError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. They worked concrete cases by hand. A second
-review of the plan added cases C1 to C4. Each case that held is listed with
-the fix that the design carries and the test or run that covers it.
+The plan was reviewed against the specification before design work, by
+reading and hand calculation only, and a second review of the plan added
+cases C1 to C4, also found by reading. Each case that held is listed with the
+fix that the design carries and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

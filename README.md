@@ -14,7 +14,25 @@ baofrontend is the receive front end of a sub-GHz ISM radio SoC on SKY130: a fre
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff run signoff/ftnc_rx.toml` of 19 December 2026, on the schematic with estimated wire loads (the core is not drawn yet). The noise figure is an estimate from .noise of the baseband and the switch resistance through the four-phase noise-folding expression (Murphy, sections 3.5.4 and 3.7).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| conversion gain at 2 MHz (dB) | at least 26 | 29.2 | 29.4 | 29.5 | met |
+| S11, 400 to 470 MHz (dB) | at most -8 | -13.8 | -10.6 | -15.6 | met |
+| test residual at the trimmed code (dB) | at most -20 | -45.5 | -40.5 | -28.7 | met at the two-point trim's code, pending the model's search |
+| test residual, ten mismatch samples at tt (dB) | at most -20 | -30.3 (worst) | | | as above |
+| estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.6 | not met |
+| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 1.10 | 0.98 | 0.41 | not met at tt |
+| supply power (mW) | at most 35 | 21.9 | | | met |
+| self-calibration from reset, residual (dB) | at most -20 | SELFCAL_TT | SELFCAL_SS | SELFCAL_FF | SELFCAL_STATUS |
+| phase margin, worst differential loop (deg) | at least 55 | 66.0 | 70.1 | 61.1 | met |
+| phase margin, worst common-mode or bias loop (deg) | at least 45 | 57.0 | 58.6 | 58.0 | met |
+| VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.614 | 0.646 | 0.559 | met |
+| common-mode error after the ramps (mV) | at most 30 | 4.7 | 11.8 | 2.1 | met |
+| ideal series test voltage at the trimmed code, mismatch samples (dB) | at most -20 | -31.4 (worst) | | | met (project row) |
+
+The model, the controller's bench and flow, and the drawn core are not built, and their rows stand in `signoff/pending` with every miss above.
 
 ## Use
 

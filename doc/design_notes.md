@@ -28,11 +28,18 @@ Each note is a failure that a simulation showed on the way, with its cause and t
 - A pfet_01v8 pair matched better but made no decision within 20 ns at ss_cold, because at a 0.6 V input common mode it has no overdrive. The pair is lvt again.
 - With a strong tail the offset sigma stayed near 7 mV. The small reset transistors were still on while the tail turned on, so their mismatch decided which side was released first. The tail gate is now delayed by two inverters and the resets are 1 x 0.5 um, which gives 2.5 mV sigma.
 
+## Noise
+
+- The noise estimate reads about 19 dB at tt, against the specification's 5 dB, with the mixer-first estimate at about 24 dB. The baseband .noise shows the cause: the folded-cascode sinks of the OTA (XM3, XM4, W = 60 um, L = 1 um) give more output noise than the input pair, half of it flicker at 1 MHz. The auxiliary TIA adds to it, because its input capacitors (0.5 nF differential and 100 pF to ground per side) lower the impedance at its input to about 150 ohm at 1 MHz, which raises the OTA's noise gain to about 7. Both are open. The OTA needs sinks with far less transconductance (longer, degenerated), and the auxiliary OTA an input noise near 1 nV/sqrt(Hz).
+
 ## Benches
 
 - The first trim deck left the antenna port floating. ngspice warned of a singular matrix at node ant, the RF node saw no 50 ohm, and the test response grew with the weight instead of nulling. Every test-response deck now drives the antenna port, and the runner fails a run on a singular-matrix warning.
 - With trtol = 20 and a 200 ps step limit the conversion gain at code 39 read 26.9 dB, against 29.7 dB with the defaults and a 100 ps limit, and 30.04 dB with 50 ps and 25 ps. Every receiver transient now uses the default tolerances and a 50 ps step limit.
 - LO pulses made eight breakpoints in every LO cycle, and the simulator restarted with small steps at each. The bench LO is a tanh-shaped 25 % pulse with about 50 ps edges, which has no breakpoints and needs about half the time points.
+- With the LO phases placed so that two of them stood at half swing at t = 0, the operating point left the transconductor output at 0.36 V. Its bias loop took about 3 us to bring it back to 0.61 V, and the test response drifted through the first levels of every transient (the residual at the trimmed code read -17 dB at tt). lo0 is now centred on t = 0, so the operating point sees the static LO state, and the output starts within 20 mV of its final value.
+- The noise bench first returned its terminations to VCM, which is a 30 kohm node. Its AC voltage made the transconductance read 16 mS instead of 45 mS. The bench terminations now return to a buffered copy of VCM, and the AC shorts to ground.
+- The first selfcal run stopped at the bench's 40 minute limit. With the bridges, 9.4 us of the whole receiver takes about 50 CPU minutes, so the limit is 100 minutes and the calibration transient uses a 100 ps step limit (the residual after it keeps 50 ps).
 - Any XSPICE bridge in a deck more than doubles the time points of the transistor-level receiver, even with its input static. The selfcal bench carries that cost, and no other bench has a bridge.
 - ngspice lower-cases the file name in the d_cosim model line, so a project path with capitals broke the controller. The benches copy the built controller beside the deck under a lower-case name.
 - ngspice's `compose ... values` misread values with a suffix such as 50m, so the calibration-loop bench prints the plant's measured null and offset instead of the set ones.
