@@ -7,7 +7,7 @@ import spice
 IF = 2e6
 RF = receiver.LO_FREQUENCY + IF
 LEVEL_DBM = -50
-SETTLE = 0.6e-6
+SETTLE = 0.4e-6
 WINDOW = 1e-6
 
 

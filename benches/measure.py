@@ -95,6 +95,27 @@ def polarity_response(time, values, levels, settle):
     return float(numpy.mean(steps))
 
 
+def level_difference(time, values, levels, settle):
+    """Level with test_pol high minus level with test_pol low, from exactly
+    two adjacent levels of opposite polarity.
+
+    It removes no drift, so it serves the large responses (the two ends of the
+    code range, the auxiliary path disabled), where a drift of a millivolt is
+    under 1 %; a response near its null needs polarity_response.
+    """
+    time, values = _checked(time, values)
+    if len(levels) != 2:
+        raise MeasurementError("need exactly two polarity levels")
+    (start_a, stop_a, polarity_a), (start_b, stop_b, polarity_b) = levels
+    if {polarity_a, polarity_b} != {0, 1}:
+        raise MeasurementError("the two levels must have polarities 0 and 1")
+    if start_b < stop_a:
+        raise MeasurementError("levels overlap or are out of order")
+    mean_a = mean(time, values, start_a + settle, stop_a)
+    mean_b = mean(time, values, start_b + settle, stop_b)
+    return float(mean_a - mean_b if polarity_a == 1 else mean_b - mean_a)
+
+
 def two_point_code(response_low, response_high, top=63):
     """Code where a response linear in code crosses zero, from codes 0 and top.
 

@@ -31,9 +31,11 @@ vant ant_s 0 sin(0 2e-3 435.92e6)
 .control
 set num_threads=1
 save vsupply#branch v(vdd)
-tran 5p 1u 0 50p
-meas tran supply_current avg i(vsupply) from=0.5u to=1u
-meas tran supply_voltage avg v(vdd) from=0.5u to=1u
+* the accuracy of every receiver transient (design notes, Benches)
+option reltol=2e-3
+tran 10p 0.6u 0 100p
+meas tran supply_current avg i(vsupply) from=0.3u to=0.6u
+meas tran supply_voltage avg v(vdd) from=0.3u to=0.6u
 let power_mw = -supply_current * supply_voltage * 1e3
 print power_mw
 .endc

@@ -11,9 +11,21 @@ LEVEL = 4 * CLOCK_PERIOD
 LEVEL_SETTLE = 230e-9
 EDGE = 100e-12
 TOP_CODE = 63
-# levels in each state of a test-response transient: one to settle, then a
-# high, a low and a high that are read
-SEGMENT = 4
+# Levels in each state of a test-response transient, each read over its last
+# stretch. A state that holds the auxiliary path's response takes a high, a
+# low and a high, which remove a linear drift, and comes second: the
+# transconductor's gain still drifts for about a microsecond after the LO
+# starts. The auxiliary path disabled gives a large response of the main path
+# alone, and takes a high and a low first. The first level of a state also
+# carries the settling from the switch; reading it moved the two-point
+# responses at tt by 1.2 % (design notes, Benches).
+AUX_LEVELS = 3
+MAIN_ONLY_LEVELS = 2
+# Transient accuracy of every receiver bench. reltol = 2e-3 with a 100 ps
+# step limit gave the same two-point code at tt as the defaults with 50 ps,
+# in 43 % of the CPU time (design notes, Benches).
+RELTOL = 2e-3
+STEP_LIMIT = 100e-12
 
 
 def bits(code, width=6):
@@ -57,9 +69,17 @@ def supply():
     return "vsupply vdd 0 {vdd}\niref vdd ibias 20u"
 
 
-def transient(stop, step=50e-12):
+def transient(stop, step=STEP_LIMIT):
+    """The control lines of a receiver transient: its accuracy and the run."""
     # a little past the last window, which must not be cut by rounding
-    return f"tran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
+    return f"option reltol={RELTOL:g}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
+
+
+def state_response(time, values, levels):
+    """The test response of one state from its levels."""
+    if len(levels) == 2:
+        return measure.level_difference(time, values, levels, LEVEL_SETTLE)
+    return measure.polarity_response(time, values, levels, LEVEL_SETTLE)
 
 
 def test_response_pair(name, first_controls, switch_lines, switch_at_level, count, replace=None):
@@ -87,20 +107,22 @@ def test_response_pair(name, first_controls, switch_lines, switch_at_level, coun
     text = spice.deck(f"{name} test response", body, replace=replace)
     spice.run(name, text)
     columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
-    # the first level of each state only settles
-    first = levels[1:switch_at_level]
-    second = levels[switch_at_level + 1:]
-    return (measure.polarity_response(columns["time"], columns["out_i"], first, LEVEL_SETTLE),
-            measure.polarity_response(columns["time"], columns["out_i"], second, LEVEL_SETTLE))
+    first = levels[:switch_at_level]
+    second = levels[switch_at_level:]
+    return (state_response(columns["time"], columns["out_i"], first),
+            state_response(columns["time"], columns["out_i"], second))
 
 
 def two_point_trim(phase=0):
     """Two-point transistor trim: test response at codes 0 and 63, interpolated."""
-    switch = SEGMENT
+    # code 0 holds no auxiliary response, but the first levels after the LO
+    # starts take three levels here too (design notes, Benches)
+    switch = AUX_LEVELS
     at = switch * LEVEL
     controls = "\n".join(line for line in static_controls(0, phase, 1, 1).splitlines()
                          if not line.startswith("vcode"))
-    low, high = test_response_pair("trim", controls, stepped_code(0, TOP_CODE, at), switch, 2 * switch)
+    low, high = test_response_pair("trim", controls, stepped_code(0, TOP_CODE, at), switch,
+                                   switch + AUX_LEVELS)
     code, inside = measure.two_point_code(low, high, TOP_CODE)
     return code, inside, low, high
 
@@ -117,12 +139,13 @@ def trimmed_code(phase=0):
 
 
 def residual(code, phase=0, name="residual"):
-    """Test response at a code and with the auxiliary path disabled."""
-    switch = SEGMENT
+    """Test response with the auxiliary path disabled, then at a code."""
+    switch = MAIN_ONLY_LEVELS
     at = switch * LEVEL
     controls = "\n".join(line for line in static_controls(code, phase, 1, 1).splitlines()
                          if not line.startswith("vaux_en"))
-    at_code, disabled = test_response_pair(name, controls, stepped("aux_en", 1, 0, at), switch, 2 * switch)
+    disabled, at_code = test_response_pair(name, controls, stepped("aux_en", 0, 1, at), switch,
+                                           switch + AUX_LEVELS)
     return at_code, disabled, measure.residual_db(at_code, disabled)
 
 
@@ -160,11 +183,11 @@ def with_ideal_test_source(name):
 
 def ideal_residual(code, phase=0, name="ideal_residual"):
     """Residual at a code for the ideal series test voltage, the injector off."""
-    switch = SEGMENT
+    switch = MAIN_ONLY_LEVELS
     at = switch * LEVEL
     controls = "\n".join(line for line in static_controls(code, phase, 1, 0).splitlines()
                          if not line.startswith("vaux_en"))
     copy = with_ideal_test_source(name)
-    at_code, disabled = test_response_pair(name, controls, stepped("aux_en", 1, 0, at), switch, 2 * switch,
-                                           replace={"ftnc_rx": copy})
+    disabled, at_code = test_response_pair(name, controls, stepped("aux_en", 0, 1, at), switch,
+                                           switch + AUX_LEVELS, replace={"ftnc_rx": copy})
     return at_code, disabled, measure.residual_db(at_code, disabled)

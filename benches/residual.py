@@ -1,5 +1,3 @@
-import os
-
 import receiver
 import spice
 
@@ -10,12 +8,6 @@ def main():
     spice.emit("response_code_mv", 1e3 * at_code)
     spice.emit("response_disabled_mv", 1e3 * disabled)
     spice.emit("residual_db", residual_db)
-
-    # mismatch samples also measure how far the trimmed code lies from the
-    # true noise null
-    if os.environ.get("SIGNOFF_SEED"):
-        _, _, ideal_db = receiver.ideal_residual(code)
-        spice.emit("noise_null_residual_db", ideal_db)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import measure
 import spice
 
 TONES = {"400": 400e6, "436": 435.92e6, "470": 470e6}
-START = 0.6e-6
-STOP = 1.6e-6
+START = 0.4e-6
+STOP = 1.4e-6
 SOURCE_RESISTANCE = 50.0
 
 

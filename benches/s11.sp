@@ -37,7 +37,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ant_s) v(ant)
-tran 5p 1.6u 0 50p
+* the accuracy of every receiver transient (design notes, Benches)
+option reltol=2e-3
+tran 10p 1.4u 0 100p
 wrdata s11.txt v(ant_s) v(ant)
 .endc
 .end

@@ -45,10 +45,12 @@ def calibrate(phase=0):
         controller_fragment(),
         ".control",
         "set num_threads=1",
+        # ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device,
+        # which tripled the time points of the receiver; the analog part keeps
+        # the accuracy of every other receiver bench (design notes, Benches)
+        "set xtrtol=7",
         "save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(test_en)",
-        # the decisions need no more than this step, and the long mixed-signal
-        # run is the slowest in the project
-        receiver.transient(STOP, step=100e-12),
+        receiver.transient(STOP),
         "let final = length(time) - 1",
         *[f"let code{index}_v = v(code{index})[final]" for index in range(6)],
         "let done_v = v(done)[final]",

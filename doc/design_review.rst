@@ -84,8 +84,9 @@ fix that the design carries and the test or run that covers it.
      - serious
      - The polarity exchanges source and sink between g and x on the same
        side, so the mismatch current is constant and the CDS removes it.
-     - residual bench in the mismatch samples, which also measures an ideal
-       series test voltage at the trimmed code (row noise_null_mismatch)
+     - noise_null bench in the ten mismatch samples: the two-point trim with
+       the injector, then an ideal series test voltage at that code (row
+       noise_null_mismatch)
    * - C2
      - A -40 dBm signal 2 MHz from the LO during start-up adds up to 180 mV to
        a CDS difference of 30 mV, so a bit goes wrong and done still rises.

@@ -28,7 +28,11 @@ xsum_q moqp moqn aoqp aoqn aoin aoip out_qp out_qn
 + code5 code4 code3 code2 code1 code0 phase1 phase0 aux_en vcm ib_sq vdd vss summer
 
 * CALIBRATION PATH
-xcds out_ip out_in cdsp cdsn track vcm vdd vss cds_sampler
+* The test response at out_i rises with the code (test_pol high minus low is
+* negative below the noise null), and the controller clears a bit when the
+* comparator's first decision is low and its second high, which needs the
+* opposite sense. The sampler therefore takes out_in on its positive input.
+xcds out_in out_ip cdsp cdsn track vcm vdd vss cds_sampler
 xcmp cdsp cdsn strobe cmp vdd vss strongarm
 
 * WIRE ESTIMATES

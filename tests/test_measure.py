@@ -102,6 +102,33 @@ class PolarityResponse(unittest.TestCase):
             measure.polarity_response(time, values, [(0, 1, 2)] * 3, 0)
 
 
+class LevelDifference(unittest.TestCase):
+    def two_levels(self, response, first, half=300e-9):
+        time = uneven_time(2 * half, 20000)
+        polarity = ((time // half).astype(int) + first) % 2
+        values = 0.6 + response * (polarity - 0.5)
+        levels = [(k * half, (k + 1) * half, (k + first) % 2) for k in range(2)]
+        return time, values, levels
+
+    def test_known_step_in_both_orders(self):
+        for first in (0, 1):
+            time, values, levels = self.two_levels(0.12, first)
+            self.assertAlmostEqual(measure.level_difference(time, values, levels, 100e-9), 0.12, delta=1e-4)
+            time, values, levels = self.two_levels(-0.05, first)
+            self.assertAlmostEqual(measure.level_difference(time, values, levels, 100e-9), -0.05, delta=1e-4)
+
+    def test_bad_schedule(self):
+        time, values, levels = self.two_levels(0.12, 0)
+        with self.assertRaises(MeasurementError):
+            measure.level_difference(time, values, levels[:1], 100e-9)
+        with self.assertRaises(MeasurementError):
+            measure.level_difference(time, values, [levels[0], levels[0]], 100e-9)
+        with self.assertRaises(MeasurementError):
+            measure.level_difference(time, values, [levels[1], levels[0]], 100e-9)
+        with self.assertRaises(MeasurementError):
+            measure.level_difference(time, values[:-1], levels, 100e-9)
+
+
 class TwoPointCode(unittest.TestCase):
     def test_interpolates(self):
         self.assertEqual(measure.two_point_code(1.0, -0.5), (42, True))

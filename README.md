@@ -72,7 +72,21 @@ The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The project needs ngspic
 
 Every bench feeds the RF pin from a 50 ohm source through a 100 pF block and 0.3 pF of pad, drives the LO through 20 ohm with about 50 ps edges, and loads the outputs with 0.5 pF. The command benches that need the operating code first run the two-point transistor trim (the test response at codes 0 and 63 in one transient, interpolated), which stands in for the model's search until the model is built.
 
-BENCH_TABLE
+The CPU time of each run is from the same sign-off run (8 runs in parallel on an 8-core machine, one thread a run), in minutes for one corner.
+
+| Bench | Kind | Rows | Minutes a corner |
+|---|---|---|---|
+| gain | command: trim, then a 1.6 us tone | conversion_gain | 9 |
+| s11 | deck and post script: three tones for 1.6 us | s11 | 3.5 |
+| residual | command: trim, then the test response at the code and with aux_en low; mismatch samples add an ideal series test voltage | test_residual, test_residual_mismatch, noise_null_mismatch | 11 (17 a sample) |
+| noise | command: trim, transconductor and switch decks, baseband .noise | noise_figure | 6.5 |
+| blocker | command: trim, three 1.6 us transients | blocker_gain_drop | 21 |
+| power | deck: 1 us while receiving | supply_power | 3 |
+| loops | command: Tian's probe in every loop, LO static and LO low | seven phase-margin rows | 1.5 |
+| powerup | deck: 2 us and 50 us ramps with the LO static | powerup_vcm, powerup_common_mode | 4.5 |
+| selfcal | command: 9.4 us from reset with the controller through d_cosim, then the residual | self_calibration_typical, self_calibration | SELFCAL_MIN |
+
+The whole run takes about 500 CPU minutes (three corners and ten mismatch samples), which is three times the budget of the plan. The selfcal transient dominates, because any XSPICE bridge in a deck more than doubles the time points of the receiver.
 
 ## Files
 

@@ -28,6 +28,10 @@ Each note is a failure that a simulation showed on the way, with its cause and t
 - A pfet_01v8 pair matched better but made no decision within 20 ns at ss_cold, because at a 0.6 V input common mode it has no overdrive. The pair is lvt again.
 - With a strong tail the offset sigma stayed near 7 mV. The small reset transistors were still on while the tail turned on, so their mismatch decided which side was released first. The tail gate is now delayed by two inverters and the resets are 1 x 0.5 um, which gives 2.5 mV sigma.
 
+## Calibration loop
+
+- The first self-calibration at tt to finish (selfcal bench of 20 December) ended with done high at 8.96 us and code 0. The test response at out_i rises with the code (test_pol high minus low: -190.7 mV at code 0, +126.3 mV at code 63), while the controller, like the behavioural plant of its loop test, clears a bit when the response at high polarity lies below the low level, which it takes as a code above the null. Every trial was cleared. The CDS sampler now takes out_in on its positive input and out_ip on its negative one, which gives the controller the sense that its loop test checks.
+
 ## Noise
 
 - The noise estimate reads about 19 dB at tt, against the specification's 5 dB, with the mixer-first estimate at about 24 dB. The baseband .noise shows the cause: the folded-cascode sinks of the OTA (XM3, XM4, W = 60 um, L = 1 um) give more output noise than the input pair, half of it flicker at 1 MHz. The auxiliary TIA adds to it, because its input capacitors (0.5 nF differential and 100 pF to ground per side) lower the impedance at its input to about 150 ohm at 1 MHz, which raises the OTA's noise gain to about 7. Both are open. The OTA needs sinks with far less transconductance (longer, degenerated), and the auxiliary OTA an input noise near 1 nV/sqrt(Hz).
@@ -35,11 +39,14 @@ Each note is a failure that a simulation showed on the way, with its cause and t
 ## Benches
 
 - The first trim deck left the antenna port floating. ngspice warned of a singular matrix at node ant, the RF node saw no 50 ohm, and the test response grew with the weight instead of nulling. Every test-response deck now drives the antenna port, and the runner fails a run on a singular-matrix warning.
-- With trtol = 20 and a 200 ps step limit the conversion gain at code 39 read 26.9 dB, against 29.7 dB with the defaults and a 100 ps limit, and 30.04 dB with 50 ps and 25 ps. Every receiver transient now uses the default tolerances and a 50 ps step limit.
+- With trtol = 20 and a 200 ps step limit the conversion gain at code 39 read 26.9 dB, against 29.7 dB with the defaults and a 100 ps limit, and 30.04 dB with 50 ps and 25 ps. Every receiver transient then used the default tolerances and a 50 ps step limit.
 - LO pulses made eight breakpoints in every LO cycle, and the simulator restarted with small steps at each. The bench LO is a tanh-shaped 25 % pulse with about 50 ps edges, which has no breakpoints and needs about half the time points.
 - With the LO phases placed so that two of them stood at half swing at t = 0, the operating point left the transconductor output at 0.36 V. Its bias loop took about 3 us to bring it back to 0.61 V, and the test response drifted through the first levels of every transient (the residual at the trimmed code read -17 dB at tt). lo0 is now centred on t = 0, so the operating point sees the static LO state, and the output starts within 20 mV of its final value.
 - The noise bench first returned its terminations to VCM, which is a 30 kohm node. Its AC voltage made the transconductance read 16 mS instead of 45 mS. The bench terminations now return to a buffered copy of VCM, and the AC shorts to ground.
-- The first selfcal run stopped at the bench's 40 minute limit. With the bridges, 9.4 us of the whole receiver takes about 50 CPU minutes, so the limit is 100 minutes and the calibration transient uses a 100 ps step limit (the residual after it keeps 50 ps).
-- Any XSPICE bridge in a deck more than doubles the time points of the transistor-level receiver, even with its input static. The selfcal bench carries that cost, and no other bench has a bridge.
+- The sign-off run of the first cut did not finish within CI's two hours. The receiver has about 490 MOSFETs, each with the kit's body-resistor network (2889 circuit equations), and a transient took about 4 ms an iteration and 100,000 iterations a microsecond at the 50 ps limit; the benches simulated about 33 us a corner and 7.1 us a mismatch sample, and the selfcal run at tt had not finished after 52 minutes. Three fixes, each checked at tt on the two-point trim (trim decks of 19 and 20 December, codes 0 and 63 in one transient):
+  - The time step is set by the truncation error, not by the step limit: 100 ps instead of 50 ps saved only 21 % of the iterations, and 200 ps none. reltol = 2e-3 halved them, and with a 100 ps limit it gave the same code (37) and responses within 4 % of the defaults at 50 ps (-193.1 and 138.6 mV against -193.3 and 132.8 mV), in 43 % of the CPU time. trtol = 14 moved the code to 40, a 200 ps limit to 39, and gear integration doubled the iterations. Every receiver transient now runs with reltol = 2e-3 and a 100 ps limit.
+  - ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device, even an adc_bridge on a DC node, and prints 'Reducing trtol to 1 for xspice 'A' devices'. The median step of the receiver fell from 44 ps to 8 ps. The selfcal deck sets xtrtol = 7, which gave 1502 time points in 80 ns against 1579 with no XSPICE device and 4088 without it.
+  - Each state of a test-response transient was one settling level and three read levels. The settling level is now read too: at tt it moved the responses at codes 0 and 63 by 1.2 % and 0.9 %, so the trim is 6 levels (1.77 us) instead of 8.
+  - Reading codes 0 and 63 over two levels each, with the code switched at 590 ns, gave code 40 and a residual of -25.8 dB at tt (residual bench of 20 December): the response at code 63 read 105.8 mV, against 126.3 mV with the switch at 885 ns and 131.6 mV with it at 1180 ns. The auxiliary path's response still grows for about a microsecond after the LO starts; its cause is not traced to a block yet. A state that holds the auxiliary response now comes late in a transient and takes three levels. The residual reads the disabled state first, over two levels (the main path alone, about 330 mV), and the code after it, so a residual transient is 5 levels.
 - ngspice lower-cases the file name in the d_cosim model line, so a project path with capitals broke the controller. The benches copy the built controller beside the deck under a lower-case name.
 - ngspice's `compose ... values` misread values with a suffix such as 50m, so the calibration-loop bench prints the plant's measured null and offset instead of the set ones.
