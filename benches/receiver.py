@@ -13,10 +13,10 @@ EDGE = 100e-12
 TOP_CODE = 63
 # Levels in each state of a test-response transient, each read over its last
 # stretch. A state that holds the auxiliary path's response takes a high, a
-# low and a high, which remove a linear drift, and comes second: the
-# transconductor's gain still drifts for about a microsecond after the LO
-# starts. The auxiliary path disabled gives a large response of the main path
-# alone, and takes a high and a low first. The first level of a state also
+# low and a high, which remove a linear drift, and comes late: that response
+# still grows for about a microsecond after the LO starts. The auxiliary path
+# disabled gives a large response of the main path alone, and takes a high
+# and a low first. The first level of a state also
 # carries the settling from the switch; reading it moved the two-point
 # responses at tt by 1.2 % (design notes, Benches).
 AUX_LEVELS = 3
@@ -115,8 +115,8 @@ def test_response_pair(name, first_controls, switch_lines, switch_at_level, coun
 
 def two_point_trim(phase=0):
     """Two-point transistor trim: test response at codes 0 and 63, interpolated."""
-    # code 0 holds no auxiliary response, but the first levels after the LO
-    # starts take three levels here too (design notes, Benches)
+    # code 0 still weights the auxiliary path by 28/56, so both states take
+    # three levels, and code 63 comes last (design notes, Benches)
     switch = AUX_LEVELS
     at = switch * LEVEL
     controls = "\n".join(line for line in static_controls(0, phase, 1, 1).splitlines()
@@ -138,14 +138,14 @@ def trimmed_code(phase=0):
     return code
 
 
-def residual(code, phase=0, name="residual"):
+def residual(code, phase=0, name="residual", test_en=1, replace=None):
     """Test response with the auxiliary path disabled, then at a code."""
     switch = MAIN_ONLY_LEVELS
     at = switch * LEVEL
-    controls = "\n".join(line for line in static_controls(code, phase, 1, 1).splitlines()
+    controls = "\n".join(line for line in static_controls(code, phase, 1, test_en).splitlines()
                          if not line.startswith("vaux_en"))
     disabled, at_code = test_response_pair(name, controls, stepped("aux_en", 0, 1, at), switch,
-                                           switch + AUX_LEVELS)
+                                           switch + AUX_LEVELS, replace=replace)
     return at_code, disabled, measure.residual_db(at_code, disabled)
 
 
@@ -183,11 +183,5 @@ def with_ideal_test_source(name):
 
 def ideal_residual(code, phase=0, name="ideal_residual"):
     """Residual at a code for the ideal series test voltage, the injector off."""
-    switch = MAIN_ONLY_LEVELS
-    at = switch * LEVEL
-    controls = "\n".join(line for line in static_controls(code, phase, 1, 0).splitlines()
-                         if not line.startswith("vaux_en"))
     copy = with_ideal_test_source(name)
-    disabled, at_code = test_response_pair(name, controls, stepped("aux_en", 0, 1, at), switch,
-                                           switch + AUX_LEVELS, replace={"ftnc_rx": copy})
-    return at_code, disabled, measure.residual_db(at_code, disabled)
+    return residual(code, phase, name, test_en=0, replace={"ftnc_rx": copy})
