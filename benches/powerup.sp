@@ -39,7 +39,8 @@ foreach ramp_time 2u 50u
   alterparam ramp=$ramp_time
   reset
   let stop = $ramp_time + 10u
-  tran 1n $&stop
+  * a 5 ns step limit: the LO is static, and the ramps take 2 us and 50 us
+  tran 5n $&stop
   let final = length(time) - 1
   let vcm = v(xrx.vcm)[final]
   let vcm_v = vcm

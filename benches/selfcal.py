@@ -7,7 +7,8 @@ import spice
 # warm-up covers the settling of the RF node
 RESET_RELEASE = 20e-9
 START = 60e-9
-STOP = 9.4e-6
+# done rises at about 8.95 us (selfcal bench at tt)
+STOP = 9.1e-6
 
 
 def controller_fragment():
@@ -28,9 +29,12 @@ def controller_fragment():
 
 def calibrate(phase=0):
     vdd = spice.corner_vdd()
-    edge = receiver.EDGE / 2
-    clock = (f"vclk clk_drive 0 pulse(0 {{vdd}} {receiver.CLOCK_PERIOD / 2:.6e} {edge:.1e} {edge:.1e} "
-             f"{receiver.CLOCK_PERIOD / 2 - edge:.6e} {receiver.CLOCK_PERIOD:.6e})\n"
+    # A smooth clock with about 50 ps edges, low at t = 0 and rising a quarter
+    # period later. A pulse source put four breakpoints in every cycle, and
+    # the simulator restarted with small steps at each: 21 % more iterations
+    # (design notes, Benches).
+    clock = ("bclk clk_drive 0 v = {vdd}*0.5*(1-tanh(clk_sharp*cos(2*pi*tclk_inv*time)))\n"
+             f".param tclk_inv={1 / receiver.CLOCK_PERIOD:.8e} clk_sharp=470\n"
              "rclk clk_drive clk {rdrive}")
     body = "\n".join([
         receiver.supply(),

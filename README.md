@@ -14,23 +14,23 @@ baofrontend is the receive front end of a sub-GHz ISM radio SoC on SKY130: a fre
 
 ## Results
 
-Figures are from `signoff run signoff/ftnc_rx.toml` of 19 December 2026, on the schematic with estimated wire loads (the core is not drawn yet). The noise figure is an estimate from .noise of the baseband and the switch resistance through the four-phase noise-folding expression (Murphy, sections 3.5.4 and 3.7).
+Figures are from `.ci/run` on a clean clone on 20 December 2026 (`signoff run signoff/ftnc_rx.toml`), on the schematic with estimated wire loads (the core is not drawn yet). The noise figure is an estimate from .noise of the baseband and the switch resistance through the four-phase noise-folding expression (Murphy, sections 3.5.4 and 3.7).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| conversion gain at 2 MHz (dB) | at least 26 | 29.2 | 29.4 | 29.5 | met |
-| S11, 400 to 470 MHz (dB) | at most -8 | -13.8 | -10.6 | -15.6 | met |
-| test residual at the trimmed code (dB) | at most -20 | -45.5 | -40.5 | -28.7 | met at the two-point trim's code, pending the model's search |
-| test residual, ten mismatch samples at tt (dB) | at most -20 | -30.3 (worst) | | | as above |
-| estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.6 | not met |
-| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 1.10 | 0.98 | 0.41 | not met at tt |
+| conversion gain at 2 MHz (dB) | at least 26 | 29.5 | 29.8 | 28.7 | met |
+| S11, 400 to 470 MHz (dB) | at most -8 | -13.0 | -9.9 | -15.5 | met |
+| test residual at the trimmed code (dB) | at most -20 | -42.4 | -43.7 | -39.5 | met at the two-point trim's code, pending the model's search |
+| test residual, ten mismatch samples at tt (dB) | at most -20 | -22.9 (worst) | | | as above |
+| estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.7 | not met |
+| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.74 | -1.26 | -0.23 | met; the blocker above the LO raises the 2 MHz output at ss_cold and ff_hot (design notes, Benches) |
 | supply power (mW) | at most 35 | 21.9 | | | met |
 | self-calibration from reset, residual (dB) | at most -20 | SELFCAL_TT | SELFCAL_SS | SELFCAL_FF | SELFCAL_STATUS |
 | phase margin, worst differential loop (deg) | at least 55 | 66.0 | 70.1 | 61.1 | met |
 | phase margin, worst common-mode or bias loop (deg) | at least 45 | 57.0 | 58.6 | 58.0 | met |
 | VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.614 | 0.646 | 0.559 | met |
 | common-mode error after the ramps (mV) | at most 30 | 4.7 | 11.8 | 2.1 | met |
-| ideal series test voltage at the trimmed code, mismatch samples (dB) | at most -20 | -31.4 (worst) | | | met (project row) |
+| ideal series test voltage at the trimmed code, mismatch samples (dB) | at most -20 | -27.4 (worst) | | | met (project row) |
 
 The model, the controller's bench and flow, and the drawn core are not built, and their rows stand in `signoff/pending` with every miss above.
 
@@ -50,7 +50,7 @@ The model, the controller's bench and flow, and the drawn core are not built, an
 | ibias | in | 20 uA reference current into the pin |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
-The controller `ftnc_cal` runs on clk at 13.56 MHz (LO/32). After a rising edge of start it toggles the test current for 16 cycles, then decides bit 5 down to bit 0, each from two strobes with the polarity order reversed. It raises done after about 8.9 us and holds the code.
+The controller `ftnc_cal` runs on clk at 13.56 MHz (LO/32). After a rising edge of start it toggles the test current for 16 cycles, then decides bit 5 down to bit 0, each from two strobes with the polarity order reversed. It raises done about 8.95 us after reset is released (selfcal bench at tt) and holds the code.
 
 Two rules bind the SoC during calibration:
 
@@ -72,21 +72,22 @@ The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The project needs ngspic
 
 Every bench feeds the RF pin from a 50 ohm source through a 100 pF block and 0.3 pF of pad, drives the LO through 20 ohm with about 50 ps edges, and loads the outputs with 0.5 pF. The command benches that need the operating code first run the two-point transistor trim (the test response at codes 0 and 63 in one transient, interpolated), which stands in for the model's search until the model is built.
 
-The CPU time of each run is from the same sign-off run (8 runs in parallel on an 8-core machine, one thread a run), in minutes for one corner.
+The minutes below are the wall time of each run in the sign-off run of 20 December (eight runs in parallel on an 8-core machine, one thread a run), for one corner or one mismatch sample.
 
-| Bench | Kind | Rows | Minutes a corner |
+| Bench | Kind | Rows | Minutes a run |
 |---|---|---|---|
-| gain | command: trim, then a 1.6 us tone | conversion_gain | 9 |
-| s11 | deck and post script: three tones for 1.6 us | s11 | 3.5 |
-| residual | command: trim, then the test response at the code and with aux_en low; mismatch samples add an ideal series test voltage | test_residual, test_residual_mismatch, noise_null_mismatch | 11 (17 a sample) |
-| noise | command: trim, transconductor and switch decks, baseband .noise | noise_figure | 6.5 |
-| blocker | command: trim, three 1.6 us transients | blocker_gain_drop | 21 |
-| power | deck: 1 us while receiving | supply_power | 3 |
-| loops | command: Tian's probe in every loop, LO static and LO low | seven phase-margin rows | 1.5 |
-| powerup | deck: 2 us and 50 us ramps with the LO static | powerup_vcm, powerup_common_mode | 4.5 |
-| selfcal | command: 9.4 us from reset with the controller through d_cosim, then the residual | self_calibration_typical, self_calibration | SELFCAL_MIN |
+| gain | command: trim, then a 1.4 us tone | conversion_gain | 15 to 20 |
+| s11 | deck and post script: three tones for 1.4 us | s11 | 7 to 9 |
+| residual | command: trim, then the test response with aux_en low and at the code (1.47 us) | test_residual, test_residual_mismatch | 15 to 20 (16 to 18 a sample) |
+| noise_null | command: trim, then the same for an ideal series test voltage, in the mismatch samples | noise_null_mismatch (project row) | 16 to 19 a sample |
+| noise | command: trim, transconductor and switch decks, baseband .noise | noise_figure, noise_figure_stretch | 9 to 12 |
+| blocker | command: trim, three 1.4 us tones | blocker_gain_drop | 25 to 36 |
+| power | deck: 0.6 us while receiving | supply_power | 3 |
+| loops | command: Tian's probe in every loop, LO static and LO low | seven phase-margin rows | 3 to 5 |
+| powerup | deck: 2 us and 50 us ramps with the LO static | powerup_vcm, powerup_common_mode | 11 to 14 with a 1 ns step limit; 2.4 at ss_cold alone with the 5 ns limit it has now |
+| selfcal | command: 9.1 us from reset with the controller through d_cosim, then the residual at its code | self_calibration_typical, self_calibration | 65 to 69 with a pulse clock; 56 at tt with the tanh clock it has now |
 
-The whole run takes about 500 CPU minutes (three corners and ten mismatch samples), which is three times the budget of the plan. The selfcal transient dominates, because any XSPICE bridge in a deck more than doubles the time points of the receiver.
+The trim is the test response at codes 0 and 63 in one transient of 1.77 us. Every receiver transient runs with reltol = 2e-3 and a 100 ps step limit, and the selfcal deck sets xtrtol = 7 (design notes, Benches). The receiver costs about 4 CPU minutes a simulated microsecond, so the whole run takes CPU_TOTAL CPU minutes and WALL_TOTAL minutes on 8 cores, against the plan's budget of 170 CPU minutes; a 2-core machine would not finish it inside two hours. The selfcal runs start only after every earlier row's runs and set the end of the run.
 
 ## Files
 

@@ -32,6 +32,11 @@ Each note is a failure that a simulation showed on the way, with its cause and t
 
 - The first self-calibration at tt to finish (selfcal bench of 20 December) ended with done high at 8.96 us and code 0. The test response at out_i rises with the code (test_pol high minus low: -190.7 mV at code 0, +126.3 mV at code 63), while the controller, like the behavioural plant of its loop test, clears a bit when the response at high polarity lies below the low level, which it takes as a code above the null. Every trial was cleared. The CDS sampler now takes out_in on its positive input and out_ip on its negative one, which gives the controller the sense that its loop test checks.
 
+## Blocker
+
+- The blocker bench read a drop of 0.74 dB at tt in the sign-off run of 20 December (reltol 2e-3, a 100 ps limit, 0.4 us of settling before a 1 us window), against 1.10 dB in the run of 19 December (default tolerances, a 50 ps limit, 0.6 us of settling). The row is met only in the faster setting, 0.26 dB inside its limit, and the difference between the two runs is not traced.
+- The blocker raises the 2 MHz output instead of lowering it at ss_cold (by 1.4 dB above the LO and 1.3 dB below) and at ff_hot (by 6.4 dB above the LO). The row reads the worse side, and its cause is not traced. The transconductor output swings 98 to 104 mV at ss_cold, against the plan's 60 mV (47 to 49 mV at tt, 27 to 28 mV at ff_hot).
+
 ## Noise
 
 - The noise estimate reads about 19 dB at tt, against the specification's 5 dB, with the mixer-first estimate at about 24 dB. The baseband .noise shows the cause: the folded-cascode sinks of the OTA (XM3, XM4, W = 60 um, L = 1 um) give more output noise than the input pair, half of it flicker at 1 MHz. The auxiliary TIA adds to it, because its input capacitors (0.5 nF differential and 100 pF to ground per side) lower the impedance at its input to about 150 ohm at 1 MHz, which raises the OTA's noise gain to about 7. Both are open. The OTA needs sinks with far less transconductance (longer, degenerated), and the auxiliary OTA an input noise near 1 nV/sqrt(Hz).
@@ -48,5 +53,7 @@ Each note is a failure that a simulation showed on the way, with its cause and t
   - ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device, even an adc_bridge on a DC node, and prints 'Reducing trtol to 1 for xspice 'A' devices'. The median step of the receiver fell from 44 ps to 8 ps. The selfcal deck sets xtrtol = 7, which gave 1502 time points in 80 ns against 1579 with no XSPICE device and 4088 without it.
   - Each state of a test-response transient was one settling level and three read levels. The settling level is now read too: at tt it moved the responses at codes 0 and 63 by 1.2 % and 0.9 %, so the trim is 6 levels (1.77 us) instead of 8.
   - Reading codes 0 and 63 over two levels each, with the code switched at 590 ns, gave code 40 and a residual of -25.8 dB at tt (residual bench of 20 December): the response at code 63 read 105.8 mV, against 126.3 mV with the switch at 885 ns and 131.6 mV with it at 1180 ns. The auxiliary path's response still grows for about a microsecond after the LO starts; its cause is not traced to a block yet. A state that holds the auxiliary response now comes late in a transient and takes three levels. The residual reads the disabled state first, over two levels (the main path alone, about 330 mV), and the code after it, so a residual transient is 5 levels.
+- With xtrtol = 7 the selfcal deck still took 61,000 iterations a simulated microsecond against 41,000 for a test-response deck, and selfcal runs of about an hour set the end of the sign-off run. The clock was a pulse source, with four breakpoints in every cycle. A tanh-shaped clock with about 50 ps edges, like the LO, cut the iterations by 21 % (0.6 us from reset at tt), and the calibration transient now stops at 9.1 us instead of 9.4 us, since done rises at about 8.95 us.
+- The powerup deck took 11 to 14 minutes a corner in the sign-off run, because its print step of 1 ns also limited the time step over 62 us. With a 5 ns limit it gave the same VCM (0.6463 V) and largest common-mode error (11.80 mV) at ss_cold in 2.4 minutes.
 - ngspice lower-cases the file name in the d_cosim model line, so a project path with capitals broke the controller. The benches copy the built controller beside the deck under a lower-case name.
 - ngspice's `compose ... values` misread values with a suffix such as 50m, so the calibration-loop bench prints the plant's measured null and offset instead of the set ones.
