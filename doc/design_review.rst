@@ -77,10 +77,11 @@ fix that the design carries and the test or run that covers it.
      - moderate
      - Budget recounted, settle of 4 cycles, powerup with the LO static.
        Still open: the transistor receiver costs about 4 CPU minutes a
-       simulated microsecond, and the whole run takes CPU_TOTAL CPU minutes
-       (shorter test-response schedules, reltol = 2e-3 and xtrtol = 7 in the
-       selfcal deck brought it there from a run that did not finish in two
-       hours).
+       simulated microsecond, and the clean-clone CI run of 20 December
+       took 136 minutes on 8 cores with 860 minutes of runs, against 170 CPU
+       minutes (shorter test-response schedules, reltol = 2e-3 and xtrtol = 7
+       in the selfcal deck brought it there from a run that did not finish in
+       two hours).
      - README record of CPU time per bench and for the whole run
    * - C1
      - With the source and sink on opposite sides, a 3 % source-sink mismatch

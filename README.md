@@ -25,7 +25,7 @@ Figures are from `.ci/run` on a clean clone on 20 December 2026 (`signoff run si
 | estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.7 | not met |
 | gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.74 | -1.26 | -0.23 | met; the blocker above the LO raises the 2 MHz output at ss_cold and ff_hot (design notes, Benches) |
 | supply power (mW) | at most 35 | 21.9 | | | met |
-| self-calibration from reset, residual (dB) | at most -20 | SELFCAL_TT | SELFCAL_SS | SELFCAL_FF | SELFCAL_STATUS |
+| self-calibration from reset, residual (dB) | at most -20 | -33.4 | -38.5 | -19.6 | met at tt (self_calibration_typical); not met at ff_hot. tt and ff_hot from selfcal bench runs with the tanh clock, ss_cold from the clean-clone run with the pulse clock |
 | phase margin, worst differential loop (deg) | at least 55 | 66.0 | 70.1 | 61.1 | met |
 | phase margin, worst common-mode or bias loop (deg) | at least 45 | 57.0 | 58.6 | 58.0 | met |
 | VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.614 | 0.646 | 0.559 | met |
@@ -87,7 +87,7 @@ The minutes below are the wall time of each run in the sign-off run of 20 Decemb
 | powerup | deck: 2 us and 50 us ramps with the LO static | powerup_vcm, powerup_common_mode | 11 to 14 with a 1 ns step limit; 2.4 at ss_cold alone with the 5 ns limit it has now |
 | selfcal | command: 9.1 us from reset with the controller through d_cosim, then the residual at its code | self_calibration_typical, self_calibration | 65 to 69 with a pulse clock; 56 at tt with the tanh clock it has now |
 
-The trim is the test response at codes 0 and 63 in one transient of 1.77 us. Every receiver transient runs with reltol = 2e-3 and a 100 ps step limit, and the selfcal deck sets xtrtol = 7 (design notes, Benches). The receiver costs about 4 CPU minutes a simulated microsecond, so the whole run takes CPU_TOTAL CPU minutes and WALL_TOTAL minutes on 8 cores, against the plan's budget of 170 CPU minutes; a 2-core machine would not finish it inside two hours. The selfcal runs start only after every earlier row's runs and set the end of the run.
+The trim is the test response at codes 0 and 63 in one transient of 1.77 us. Every receiver transient runs with reltol = 2e-3 and a 100 ps step limit, and the selfcal deck sets xtrtol = 7 (design notes, Benches). The receiver costs about 4 CPU minutes a simulated microsecond. The clean-clone `.ci/run` of 20 December took 136 minutes on 8 cores, with 860 minutes of runs, against the plan's budget of 170 CPU minutes; a 2-core machine would not finish it inside two hours. The selfcal runs start only after every earlier row's runs (42 minutes in) and set the end of the run, and the planted fault adds 12 minutes after it. The selfcal clock and calibration length, the powerup step limit and the loops time limit changed after that run; from the runs above they should save about 20 minutes, which no whole run has confirmed yet.
 
 ## Files
 

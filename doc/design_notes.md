@@ -32,6 +32,8 @@ Each note is a failure that a simulation showed on the way, with its cause and t
 
 - The first self-calibration at tt to finish (selfcal bench of 20 December) ended with done high at 8.96 us and code 0. The test response at out_i rises with the code (test_pol high minus low: -190.7 mV at code 0, +126.3 mV at code 63), while the controller, like the behavioural plant of its loop test, clears a bit when the response at high polarity lies below the low level, which it takes as a code above the null. Every trial was cleared. The CDS sampler now takes out_in on its positive input and out_ip on its negative one, which gives the controller the sense that its loop test checks.
 
+- At ff_hot the loop ends far from the two-point trim's code 51: code 54 (-21.4 dB) with a pulse clock in the clean-clone run, and code 60 (-19.6 dB, over the limit) with the tanh clock (selfcal bench of 20 December). At ff_hot the test response at code 63 is only 40 mV (126 mV at tt), so a code step moves it by about 3.5 mV, and the decisions of the lower bits lie within the error that the clock's phase alone changes. The row self_calibration is open at ff_hot; the cause is not traced to the sampler, the comparator or the settling of the levels.
+
 ## Blocker
 
 - The blocker bench read a drop of 0.74 dB at tt in the sign-off run of 20 December (reltol 2e-3, a 100 ps limit, 0.4 us of settling before a 1 us window), against 1.10 dB in the run of 19 December (default tolerances, a 50 ps limit, 0.6 us of settling). The row is met only in the faster setting, 0.26 dB inside its limit, and the difference between the two runs is not traced.
