@@ -149,6 +149,13 @@ def residual(code, phase=0, name="residual", test_en=1, replace=None):
     return at_code, disabled, measure.residual_db(at_code, disabled)
 
 
+def emit_residual(at_code, disabled, residual_db):
+    """Print a residual and the two responses that make it."""
+    spice.emit("response_code_mv", 1e3 * at_code)
+    spice.emit("response_disabled_mv", 1e3 * disabled)
+    spice.emit("residual_db", residual_db)
+
+
 def dbm_to_peak(dbm, resistance=50.0):
     """Peak EMF of a matched source that delivers this power."""
     return 2 * math.sqrt(2 * resistance * 10 ** (dbm / 10) * 1e-3)

@@ -81,9 +81,7 @@ def main():
     spice.emit("code", code)
     spice.emit("done_us", done_time * 1e6)
     at_code, disabled, residual_db = receiver.residual(code, name="selfcal_residual")
-    spice.emit("response_code_mv", 1e3 * at_code)
-    spice.emit("response_disabled_mv", 1e3 * disabled)
-    spice.emit("residual_db", residual_db)
+    receiver.emit_residual(at_code, disabled, residual_db)
 
 
 if __name__ == "__main__":
