@@ -23,7 +23,7 @@ Figures are from `.ci/run` on a clean clone on 20 December 2026 (`signoff run si
 | test residual at the trimmed code (dB) | at most -20 | -42.4 | -43.7 | -39.5 | met at the two-point trim's code, pending the model's search |
 | test residual, ten mismatch samples at tt (dB) | at most -20 | -22.9 (worst) | | | as above |
 | estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.7 | not met |
-| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.74 | -1.26 | -0.23 | met; the blocker above the LO raises the 2 MHz output at ss_cold and ff_hot (design notes, Benches) |
+| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.74 | -1.26 | -0.23 | met; 1.10 dB at tt in the run of 19 December with tighter simulator settings, and the blocker raises the 2 MHz output at ss_cold and ff_hot (design notes, Blocker) |
 | supply power (mW) | at most 35 | 21.9 | | | met |
 | self-calibration from reset, residual (dB) | at most -20 | -33.4 | -38.5 | -19.6 | met at tt (self_calibration_typical); not met at ff_hot. tt and ff_hot from selfcal bench runs with the tanh clock, ss_cold from the clean-clone run with the pulse clock |
 | phase margin, worst differential loop (deg) | at least 55 | 66.0 | 70.1 | 61.1 | met |
