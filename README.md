@@ -25,7 +25,7 @@ Figures are from `.ci/run` on a clean clone on 20 December 2026 (`signoff run si
 | estimated noise figure at 1 MHz (dB) | at most 5 | 18.9 | 18.9 | 19.7 | not met |
 | gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.74 | -1.26 | -0.23 | met; 1.10 dB at tt in the run of 19 December with tighter simulator settings, and the blocker raises the 2 MHz output at ss_cold and ff_hot (design notes, Blocker) |
 | supply power (mW) | at most 35 | 21.9 | | | met |
-| self-calibration from reset, residual (dB) | at most -20 | -33.4 | -38.5 | -19.6 | met at tt (self_calibration_typical); not met at ff_hot. tt and ff_hot from selfcal bench runs with the tanh clock, ss_cold from the clean-clone run with the pulse clock |
+| self-calibration from reset, residual (dB) | at most -20 | -33.4 | -38.5 | -19.6 | met at tt (self_calibration_typical); not met at ff_hot. From selfcal bench runs with the tanh clock; the clean-clone run with a pulse clock read -42.4, -38.5 and -21.4 |
 | phase margin, worst differential loop (deg) | at least 55 | 66.0 | 70.1 | 61.1 | met |
 | phase margin, worst common-mode or bias loop (deg) | at least 45 | 57.0 | 58.6 | 58.0 | met |
 | VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.614 | 0.646 | 0.559 | met |
