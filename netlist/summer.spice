@@ -14,7 +14,7 @@ xdac ap an cp cn sp sn code5 code4 code3 code2 code1 code0 phase1 phase0
 + aux_en vcm vdd vss weight_dac
 
 * AMPLIFIER
-xota sp sn outp outn vcm bias vdd vss ota
+xota sp sn outp outn vcm bias vdd vss ota_summer
 
 * FEEDBACK
 * Rsf = Rsm. Csf 17.7 pF puts the second baseband pole at 4.5 MHz. The 330 ohm

@@ -15,7 +15,7 @@ xrip inp vp vss sky130_fd_pr__res_high_po W=5.73 L=0.5 m=20
 xrin inn vn vss sky130_fd_pr__res_high_po W=5.73 L=0.5 m=20
 
 * AMPLIFIER
-xota vp vn outp outn vcm bias vdd vss ota
+xota vp vn outp outn vcm bias vdd vss ota_aux
 
 * FEEDBACK
 * 0.9 kohm with 39.3 pF, pole at 4.5 MHz

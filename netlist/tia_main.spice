@@ -11,7 +11,7 @@ xcgp gp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=28
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=28
 
 * AMPLIFIER
-xota gp gn outp outn vcm bias vdd vss ota
+xota gp gn outp outn vcm bias vdd vss ota_main
 
 * FEEDBACK
 * 2 kohm with 17.7 pF, pole at 4.5 MHz
