@@ -154,41 +154,69 @@ def worst(figures, larger_is_worse=True):
     return name, figures[name]
 
 
-def noise_factor(*, temperature, source_resistance, main_resistance, series_resistance,
+def series_share(output, termination_current, series_output, series_current):
+    """How much of a main-path baseband source the auxiliary path can cancel.
+
+    A baseband source reaches the RF node, and so the auxiliary path, only
+    through the current it drives into the mixer. Each argument is a complex
+    AC figure per unit of the source: its output and its current into the
+    mixer's termination, and the same two for a voltage in series with the
+    main path (which cancels in full at the null). The share is 1 for such a
+    series source and 0 for a source whose current never leaves the TIA.
+    """
+    for value in (output, termination_current, series_output, series_current):
+        if not numpy.isfinite(value):
+            raise MeasurementError("transfer is not finite")
+    if output == 0 or series_output == 0 or series_current == 0:
+        raise MeasurementError("a source with no output or a series source with no current")
+    return complex((termination_current / output) / (series_current / series_output))
+
+
+def noise_factor(*, temperature, source_resistance, main_resistance, switch_resistance,
                  main_transimpedance, aux_transimpedance, aux_transconductance,
-                 main_baseband_noise, other_baseband_noise, gm_input_noise):
+                 main_baseband, uncancelled, gm_input_noise, cross_transimpedance=0.0):
     """Estimated noise factor of the noise-cancelling receiver at one IF.
 
-    Follows Murphy, sections 3.5.4 and 3.7, for a resistive RF node:
-    antenna, switch and matching-resistor noise fold from the odd LO
-    harmonics like the antenna's own, the main-path baseband noise is
-    cancelled in the same ratio as a series source in the main path, and
-    the transconductor's input noise and the rest of the baseband are not
-    cancelled.
+    Follows Murphy, sections 3.5.4 and 3.7, for a resistive RF node: the
+    antenna and switch noise fold from the odd LO harmonics like the
+    antenna's own. A main-path baseband source cancels only in the share of
+    it that the mixer carries to the RF node (series_share), and the
+    transconductor's input noise, the auxiliary path and the summer do not
+    cancel at all.
 
-    main_resistance is the switch plus matching resistance Rm seen from
-    the RF node; series_resistance is its noisy part. The transimpedances
-    are complex, from a differential baseband current into the main or
-    auxiliary TIA inputs to the output, with the summer and weight in
-    place. aux_transconductance is the transconductor's output current per
-    RF node volt as delivered into the auxiliary mixer. Noise densities are
-    V/sqrt(Hz) at the output, except gm_input_noise at the transconductor
-    input.
+    main_resistance is the switch plus matching resistance Rm seen from the
+    RF node, switch_resistance the switch alone, whose noise folds. The
+    transimpedances are complex, from a differential baseband current into
+    the main or auxiliary TIA inputs to the output, with the summer and
+    weight in place. aux_transconductance is the transconductor's output
+    current per RF node volt as delivered into the auxiliary mixer.
+    main_baseband maps a name to (output density, series share), uncancelled
+    a name to an output density, both in V/sqrt(Hz); gm_input_noise is at
+    the transconductor's input.
+
+    cross_transimpedance is the auxiliary path's transimpedance into this
+    output from the quadrature channel's main-path noise, which an RF phase
+    shift in the auxiliary path carries over and the phase branches can
+    null. The quadrature channel's main TIA is taken equal to this one's.
     """
     values = dict(temperature=temperature, source_resistance=source_resistance,
-                  main_resistance=main_resistance, series_resistance=series_resistance,
-                  aux_transconductance=aux_transconductance,
-                  main_baseband_noise=main_baseband_noise,
-                  other_baseband_noise=other_baseband_noise, gm_input_noise=gm_input_noise)
+                  main_resistance=main_resistance, switch_resistance=switch_resistance,
+                  aux_transconductance=aux_transconductance, gm_input_noise=gm_input_noise)
+    values.update({f"main {name}": density for name, (density, _) in main_baseband.items()})
+    values.update({f"uncancelled {name}": density for name, density in uncancelled.items()})
     for name, value in values.items():
         if not math.isfinite(value) or value < 0:
             raise MeasurementError(f"{name} must be finite and not negative, not {value}")
     if temperature <= 0 or source_resistance <= 0 or main_resistance <= 0:
         raise MeasurementError("temperature and resistances must be positive")
-    if not (numpy.isfinite(main_transimpedance) and numpy.isfinite(aux_transimpedance)):
+    if not all(numpy.isfinite(value) for value in
+               (main_transimpedance, aux_transimpedance, cross_transimpedance)):
         raise MeasurementError("transimpedance is not finite")
     if main_transimpedance == 0:
         raise MeasurementError("main transimpedance is zero")
+    for name, (_, share) in main_baseband.items():
+        if not numpy.isfinite(share):
+            raise MeasurementError(f"series share of {name} is not finite")
 
     four_kt = 4 * BOLTZMANN * temperature
     loop = main_resistance + source_resistance
@@ -199,28 +227,34 @@ def noise_factor(*, temperature, source_resistance, main_resistance, series_resi
     series = share * (main_transimpedance + aux_transconductance * source_resistance * aux_transimpedance)
     if abs(signal) == 0:
         raise MeasurementError("the paths cancel the signal")
-    cancellation = abs(series / (share * main_transimpedance))
+    cancelled = series / (share * main_transimpedance)
 
     reference = abs(signal) ** 2 * four_kt * source_resistance
     contributions = {
         "antenna": FOLDING * reference,
-        "switch_and_rt": FOLDING * abs(series) ** 2 * four_kt * series_resistance,
-        "main_baseband": (cancellation * main_baseband_noise) ** 2,
-        "other_baseband": other_baseband_noise ** 2,
+        "switch": FOLDING * abs(series) ** 2 * four_kt * switch_resistance,
         "transconductor": FOLDING * (DIFFERENTIAL_SHARE * aux_transconductance
                                      * abs(aux_transimpedance) * gm_input_noise) ** 2,
     }
+    for name, (density, series_part) in main_baseband.items():
+        contributions[f"main_{name}"] = (density * abs(1 + series_part * (cancelled - 1))) ** 2
+    cross = aux_transconductance * source_resistance * cross_transimpedance / main_transimpedance
+    contributions["main_quadrature"] = sum((density * abs(series_part * cross)) ** 2
+                                           for density, series_part in main_baseband.values())
+    for name, density in uncancelled.items():
+        contributions[name] = density ** 2
     factor = sum(contributions.values()) / reference
     shares = {name: value / reference for name, value in contributions.items()}
-    return factor, abs(signal), cancellation, shares
+    return factor, abs(signal), abs(cancelled), shares
 
 
-def noise_groups(text, tolerance=0.01):
+def noise_groups(text, tolerance=0.01, split=()):
     """Output noise density per top-level instance from ngspice's noise1 print.
 
     ngspice prints each device's total (onoise.m.PATH for a MOS,
     onoise_r.PATH for a resistor) and then its generators, which are left
-    out. The groups must add up, in power, to onoise_spectrum.
+    out. The groups must add up, in power, to onoise_spectrum. An instance
+    named in split is grouped by its own instances instead (x1.xm1).
     """
     totals = {}
     spectrum = None
@@ -253,7 +287,8 @@ def noise_groups(text, tolerance=0.01):
         raise MeasurementError("no onoise_spectrum or no device totals in the noise print")
     groups = {}
     for path, value in totals.items():
-        groups[path[0]] = groups.get(path[0], 0.0) + value ** 2
+        name = ".".join(path[:2]) if path[0] in split and len(path) > 1 else path[0]
+        groups[name] = groups.get(name, 0.0) + value ** 2
     power = sum(groups.values())
     if abs(math.sqrt(power) - spectrum) > tolerance * spectrum:
         raise MeasurementError(f"device totals add to {math.sqrt(power):.4g}, not {spectrum:.4g} V/sqrt(Hz)")

@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 
@@ -14,6 +15,8 @@ PHASES = 4
 BIAS = ("iref vdd ibias 20u\nxbias ibias vcm ib_gm ib_inj ib_mi ib_mq ib_ai ib_aq ib_si ib_sq vdd 0 bias\n"
         "ebuffer vt 0 vcm 0 1")
 NOISE_PRINT = ["print all"]
+# static phase code in operation
+PHASE = 0
 
 
 def common(body):
@@ -21,8 +24,8 @@ def common(body):
 
 
 def transconductor():
-    """Short-circuit transconductance at RF, its input-referred noise and its
-    output resistance.
+    """Short-circuit transconductance at RF, its phase from an ideal inverter's,
+    its input-referred noise and its output resistance.
 
     The output sits on 225 ohm to VCM for the bias loop, as the auxiliary
     TIAs hold it in the receiver, and on 1 nF that shorts it at RF.
@@ -40,8 +43,10 @@ def transconductor():
         "set num_threads=1",
         "op",
         f"ac lin 1 {RF:.6e} {RF:.6e}",
-        "let gm_s = abs((v(gm_out) - v(sense)) / v(rf))",
-        "print gm_s",
+        "let gm_c = (v(sense) - v(gm_out)) / v(rf)",
+        "let gm_s = abs(gm_c)",
+        "let gm_phase = 180 / pi * cph(gm_c)",
+        "print gm_s gm_phase",
         f"noise v(gm_out, sense) vrf lin 1 {RF:.6e} {RF:.6e}",
         "setplot noise1",
         "let gm_noise = inoise_spectrum",
@@ -55,8 +60,8 @@ def transconductor():
         ".endc",
     ]))
     values = spice.run("noise_gm", spice.deck("transconductor at RF", body, levels=()),
-                       expect=["gm_s", "gm_noise", "gm_r_out"])
-    return values["gm_s"], values["gm_noise"], values["gm_r_out"]
+                       expect=["gm_s", "gm_phase", "gm_noise", "gm_r_out"])
+    return values["gm_s"], values["gm_phase"], values["gm_noise"], values["gm_r_out"]
 
 
 def switches():
@@ -95,15 +100,49 @@ def switches():
     return values["rsw_main"], values["rsw_aux"]
 
 
-def baseband(code, rsw_main, rsw_aux, gm_resistance):
-    """Transimpedances and output noise of the I channel's baseband at 1 MHz.
+def with_ota_sources(name):
+    """A copy of the main TIA with a zero source in series with each OTA input,
+    so the bench can drive the OTA's input noise voltage from outside."""
+    text = (spice.ROOT / "netlist" / "tia_main.spice").read_text()
+    lines = text.splitlines()
+    hits = [k for k, line in enumerate(lines) if line.split()[:3] == ["xota", "gp", "gn"]]
+    if len(hits) != 1:
+        raise spice.SimulationError("tia_main has no single line 'xota gp gn ...'")
+    words = lines[hits[0]].split()
+    lines[hits[0]] = " ".join(["vota_p gp gp_ota dc 0 ac 0\nvota_n gn gn_ota dc 0 ac 0\nxota",
+                               "gp_ota", "gn_ota"] + words[3:])
+    path = spice.environment()[2] / f"{name}_tia_main.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# AC figures of the I channel at the IF, each a differential output and the
+# differential current that the main path's termination carries into x
+AC_RUNS = {
+    "norton": ("imain_p", "imain_n"),
+    "series": ("vser_p", "vser_n"),
+    "ota": ("@v.xtia_m.vota_p[acmag]", "@v.xtia_m.vota_n[acmag]"),
+    "rf": ("irf_p", "irf_n"),
+}
+MAIN_TIA_PARTS = {"xrtp": "rt", "xrtn": "rt", "xrfp": "rf", "xrfn": "rf", "xota": "ota"}
+
+
+def alter(source, value):
+    if source.startswith("@"):
+        return f"alter {source} = {value}"
+    return f"alter {source} ac = {value}"
+
+
+def baseband(code, rsw_main, rsw_aux, gm_resistance, phase):
+    """Transimpedances, series shares and output noise of the I channel's
+    baseband at 1 MHz.
 
     Each mixer is replaced by the impedance its baseband node sees, PHASES
     times the resistance on the RF side, noiseless because the switch and
     antenna noise are added through the folding expression instead.
     """
-    controls = receiver.static_controls(code)
-    body = common("\n".join([
+    controls = receiver.static_controls(code, phase)
+    lines = [
         controls,
         ".param rterm_main=1e9",
         f".param rterm_aux={PHASES * (rsw_aux + gm_resistance):.6e}",
@@ -112,21 +151,28 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         "xtia_aq aqp aqn aoqp aoqn vcm ib_aq vdd 0 tia_aux",
         "xsum moip moin aoip aoin aoqp aoqn out_ip out_in",
         "+ code5 code4 code3 code2 code1 code0 phase1 phase0 aux_en vcm ib_si vdd 0 summer",
-        "rterm_xip xip vt {rterm_main} noisy=0",
-        "rterm_xin xin vt {rterm_main} noisy=0",
+        "rterm_xip vt tip {rterm_main} noisy=0",
+        "rterm_xin vt tin {rterm_main} noisy=0",
+        "vser_p tip xip dc 0 ac 0",
+        "vser_n tin xin dc 0 ac 0",
         "rterm_aip aip vt {rterm_aux} noisy=0",
         "rterm_ain ain vt {rterm_aux} noisy=0",
         "rterm_aqp aqp vt {rterm_aux} noisy=0",
         "rterm_aqn aqn vt {rterm_aux} noisy=0",
         "cout_ip out_ip 0 1.5p",
         "cout_in out_in 0 1.5p",
-        "imain_p 0 xip dc 0 ac 0.5",
-        "imain_n xin 0 dc 0 ac 0.5",
+        "imain_p 0 xip dc 0 ac 0",
+        "imain_n xin 0 dc 0 ac 0",
+        "irf_p moip gin dc 0 ac 0",
+        "irf_n moin gip dc 0 ac 0",
         "iaux_p 0 aip dc 0 ac 0",
         "iaux_n ain 0 dc 0 ac 0",
+        "iauxq_p 0 aqp dc 0 ac 0",
+        "iauxq_n aqn 0 dc 0 ac 0",
         ".control",
         "set num_threads=1",
         "op",
+        alter("imain_p", 0.5), alter("imain_n", 0.5),
         f"ac lin 1 {IF:.6e} {IF:.6e}",
         "let rt = real((v(xip) - v(gip)) / (0.5 - v(xip) / 1e9))",
         f"let rterm = {PHASES} * ({rsw_main:.6e} + {SOURCE_RESISTANCE}) + {PHASES - 1} * rt",
@@ -134,20 +180,36 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         "alterparam rterm_main = $&rterm",
         "reset",
         "op",
-        f"ac lin 1 {IF:.6e} {IF:.6e}",
-        "let zm = v(out_ip) - v(out_in)",
-        "let zm_real = real(zm)",
-        "let zm_imag = imag(zm)",
-        "print zm_real zm_imag",
-        "alter imain_p ac = 0",
-        "alter imain_n ac = 0",
-        "alter iaux_p ac = 0.5",
-        "alter iaux_n ac = 0.5",
-        f"ac lin 1 {IF:.6e} {IF:.6e}",
-        "let za = v(out_ip) - v(out_in)",
-        "let za_real = real(za)",
-        "let za_imag = imag(za)",
-        "print za_real za_imag",
+    ]
+    # the main path's figures, each source alone
+    for run, (positive, negative) in AC_RUNS.items():
+        lines += [alter(positive, 0.5), alter(negative, -0.5 if run != "norton" else 0.5)]
+        lines += [
+            f"ac lin 1 {IF:.6e} {IF:.6e}",
+            f"let out_{run} = v(out_ip) - v(out_in)",
+            f"let term_{run} = (i(vser_p) - i(vser_n)) / 2",
+            f"let out_{run}_real = real(out_{run})",
+            f"let out_{run}_imag = imag(out_{run})",
+            f"let term_{run}_real = real(term_{run})",
+            f"let term_{run}_imag = imag(term_{run})",
+            f"print out_{run}_real out_{run}_imag term_{run}_real term_{run}_imag",
+        ]
+        lines += [alter(positive, 0), alter(negative, 0)]
+    # the auxiliary I and Q paths into the I output at every phase code
+    for code_phase in range(4):
+        lines += [f"alter vphase1 dc = {spice.corner_vdd() * (code_phase >> 1)}",
+                  f"alter vphase0 dc = {spice.corner_vdd() * (code_phase & 1)}"]
+        for name, (positive, negative) in (("za", ("iaux_p", "iaux_n")), ("zq", ("iauxq_p", "iauxq_n"))):
+            lines += [alter(positive, 0.5), alter(negative, 0.5),
+                      f"ac lin 1 {IF:.6e} {IF:.6e}",
+                      f"let {name}{code_phase} = v(out_ip) - v(out_in)",
+                      f"let {name}{code_phase}_real = real({name}{code_phase})",
+                      f"let {name}{code_phase}_imag = imag({name}{code_phase})",
+                      f"print {name}{code_phase}_real {name}{code_phase}_imag",
+                      alter(positive, 0), alter(negative, 0)]
+    lines += [f"alter vphase1 dc = {spice.corner_vdd() * (phase >> 1)}",
+              f"alter vphase0 dc = {spice.corner_vdd() * (phase & 1)}"]
+    lines += [
         "echo NOISE ENABLED",
         f"noise v(out_ip, out_in) imain_p lin 1 {IF:.6e} {IF:.6e} 1",
         *NOISE_PRINT,
@@ -157,9 +219,14 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         *NOISE_PRINT,
         "echo NOISE END",
         ".endc",
-    ]))
-    text = spice.deck("baseband noise of the I channel", body, levels=("tia_main", "tia_aux", "summer"))
-    names = ["rt", "rterm", "zm_real", "zm_imag", "za_real", "za_imag"]
+    ]
+    copy = with_ota_sources("noise_baseband")
+    text = spice.deck("baseband noise of the I channel", common("\n".join(lines)),
+                      levels=("tia_main", "tia_aux", "summer"), replace={"tia_main": copy})
+    names = ["rt", "rterm"] + [f"{name}{k}_{part}" for name in ("za", "zq") for k in range(4)
+                               for part in ("real", "imag")]
+    for run in AC_RUNS:
+        names += [f"{kind}_{run}_{part}" for kind in ("out", "term") for part in ("real", "imag")]
     values = spice.run("noise_baseband", text, expect=names)
     log = (spice.environment()[2] / "noise_baseband.log").read_text()
     try:
@@ -167,44 +234,98 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance):
         disabled = log.split("NOISE DISABLED", 1)[1].split("NOISE END", 1)[0]
     except IndexError as error:
         raise spice.SimulationError("noise prints are missing from the log") from error
-    return values, measure.noise_groups(enabled)[0], measure.noise_groups(disabled)[0]
+    split = ("xtia_m",)
+    return (values, measure.noise_groups(enabled, split=split)[0],
+            measure.noise_groups(disabled, split=split)[0])
+
+
+def complex_value(values, name):
+    return complex(values[f"{name}_real"], values[f"{name}_imag"])
+
+
+def main_sources(groups, shares):
+    """The main TIA's output noise by part, each with its series share, and
+    the other groups, which do not cancel."""
+    parts, others = {}, {}
+    for group, density in groups.items():
+        if not group.startswith("xtia_m."):
+            others[group] = density
+            continue
+        part = MAIN_TIA_PARTS.get(group.split(".", 1)[1], "other")
+        parts[part] = parts.get(part, 0.0) + density ** 2
+    # a part with no series figure of its own (a damping resistor, say) is
+    # counted whole, as if none of it reached the RF node
+    return ({part: (math.sqrt(power), shares.get(part, 0.0)) for part, power in parts.items()},
+            others)
+
+
+def rotated(values, code_phase, rotation):
+    """The auxiliary transimpedances into the I output at one phase code, for
+    the I channel's own main-path noise and for the Q channel's, with the
+    auxiliary path turned by `rotation` at RF. The quads sample the RF node
+    at lo0 for I and lo90 for Q, so a turn of theta gives the auxiliary I and
+    Q (cos theta, -sin theta) of an I-channel source and (sin theta, cos theta)
+    of a Q-channel source."""
+    aux_i = complex_value(values, f"za{code_phase}")
+    aux_q = complex_value(values, f"zq{code_phase}")
+    cos, sin = math.cos(rotation), math.sin(rotation)
+    return aux_i * cos - aux_q * sin, aux_i * sin + aux_q * cos
 
 
 def main():
-    code = receiver.trimmed_code()
+    phase = PHASE
+    code = receiver.trimmed_code(phase)
 
-    gm, gm_noise, gm_resistance = transconductor()
+    gm, gm_phase, gm_noise, gm_resistance = transconductor()
     rsw_main, rsw_aux = switches()
     spice.emit("gm_ms", 1e3 * gm)
+    spice.emit("gm_phase_deg", gm_phase, 4)
     spice.emit("gm_input_noise_nv", 1e9 * gm_noise)
     spice.emit("rsw_main_ohm", rsw_main)
     spice.emit("rsw_aux_ohm", rsw_aux)
     spice.emit("gm_output_resistance_ohm", gm_resistance)
 
-    values, enabled, disabled = baseband(code, rsw_main, rsw_aux, gm_resistance)
+    values, enabled, disabled = baseband(code, rsw_main, rsw_aux, gm_resistance, phase)
     rt = values["rt"]
     spice.emit("rt_ohm", rt)
-    main_transimpedance = complex(values["zm_real"], values["zm_imag"])
-    aux_transimpedance = complex(values["za_real"], values["za_imag"])
+    main_transimpedance = complex_value(values, "out_norton")
+    series = (complex_value(values, "out_series"), complex_value(values, "term_series"))
+    shares = {"rt": 1.0}
+    for part in ("ota", "rf"):
+        shares[part] = measure.series_share(complex_value(values, f"out_{part}"),
+                                            complex_value(values, f"term_{part}"), *series)
+        spice.emit(f"series_share_main_{part}", abs(shares[part]), 4)
 
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    settings = dict(temperature=temperature, source_resistance=SOURCE_RESISTANCE,
-                    main_resistance=rsw_main + rt, series_resistance=rsw_main + rt,
-                    main_transimpedance=main_transimpedance, gm_input_noise=gm_noise)
     # current division between the transconductor's output resistance and the switch
     delivered = gm * gm_resistance / (gm_resistance + rsw_aux)
-    factor, gain, cancellation, shares = measure.noise_factor(
-        aux_transimpedance=aux_transimpedance, aux_transconductance=delivered,
-        main_baseband_noise=enabled.get("xtia_m", 0.0),
-        other_baseband_noise=math.sqrt(sum(value ** 2 for group, value in enabled.items()
-                                           if group != "xtia_m")),
-        **settings)
+    rotation = math.radians(gm_phase)
+    settings = dict(temperature=temperature, source_resistance=SOURCE_RESISTANCE,
+                    main_resistance=rsw_main + rt, switch_resistance=rsw_main,
+                    main_transimpedance=main_transimpedance, aux_transconductance=delivered,
+                    gm_input_noise=gm_noise)
+    main_parts, others = main_sources(enabled, shares)
+
+    # every phase code at the trimmed weight
+    factors = {}
+    for code_phase in range(4):
+        own, cross = rotated(values, code_phase, rotation)
+        ratio = -delivered * SOURCE_RESISTANCE * own / main_transimpedance
+        factors[code_phase] = measure.noise_factor(aux_transimpedance=own, cross_transimpedance=cross,
+                                                   main_baseband=main_parts, uncancelled=others,
+                                                   **settings)
+        cancellation = max(factors[code_phase][2], 1e-6)
+        spice.emit(f"cancellation_phase{code_phase}_db", 20 * math.log10(cancellation), 4)
+        spice.emit(f"path_ratio_phase{code_phase}", abs(ratio), 4)
+        spice.emit(f"path_phase_phase{code_phase}_deg", math.degrees(cmath.phase(ratio)), 4)
+        spice.emit(f"nf_phase{code_phase}_db", 10 * math.log10(factors[code_phase][0]), 4)
+
+    factor, gain, cancellation, contributions = factors[phase]
+    main_parts, others = main_sources(disabled, shares)
+    others = {group: density for group, density in others.items()
+              if group not in ("xtia_ai", "xtia_aq")}
     mixer_first, _, _, _ = measure.noise_factor(
-        aux_transimpedance=0.0, aux_transconductance=delivered,
-        main_baseband_noise=disabled.get("xtia_m", 0.0),
-        other_baseband_noise=math.sqrt(sum(value ** 2 for group, value in disabled.items()
-                                           if group not in ("xtia_m", "xtia_ai", "xtia_aq"))),
-        **settings)
+        aux_transimpedance=0.0, main_baseband=main_parts, uncancelled=others, **settings)
     print("note: noise figure is an estimate from .noise of the baseband and the switch "
           "resistance through the four-phase noise-folding expression")
     # the gain from the source EMF, and from the pin as the gain bench takes it
@@ -212,10 +333,10 @@ def main():
     spice.emit("estimated_pin_gain_db", 20 * math.log10(gain * (rsw_main + rt + SOURCE_RESISTANCE)
                                                       / (rsw_main + rt)))
     spice.emit("cancellation_db", 20 * math.log10(max(cancellation, 1e-6)))
-    for name, share in shares.items():
-        spice.emit(f"share_{name}", share)
+    for name, share in contributions.items():
+        spice.emit(f"share_{name.replace('.', '_')}", share)
     for group, density in sorted(enabled.items()):
-        spice.emit(f"output_noise_{group}_nv", 1e9 * density)
+        spice.emit(f"output_noise_{group.replace('.', '_')}_nv", 1e9 * density)
     spice.emit("nf_mixer_first_db", 10 * math.log10(mixer_first))
     spice.emit("nf_db", 10 * math.log10(factor))
 

@@ -173,8 +173,8 @@ class Worst(unittest.TestCase):
 
 class NoiseFactor(unittest.TestCase):
     base = dict(temperature=300.0, source_resistance=50.0, main_resistance=50.0,
-                series_resistance=50.0, main_transimpedance=-2000.0, aux_transimpedance=0.0,
-                aux_transconductance=0.05, main_baseband_noise=0.0, other_baseband_noise=0.0,
+                switch_resistance=50.0, main_transimpedance=-2000.0, aux_transimpedance=0.0,
+                aux_transconductance=0.05, main_baseband={}, uncancelled={},
                 gm_input_noise=0.0)
 
     def test_mixer_first(self):
@@ -188,13 +188,44 @@ class NoiseFactor(unittest.TestCase):
         settings = dict(self.base)
         settings["aux_transimpedance"] = 2000.0 / (0.05 * 50.0)
         settings["gm_input_noise"] = math.sqrt(four_kt / 0.05)
-        settings["main_baseband_noise"] = 1e-6
+        settings["main_baseband"] = {"rt": (1e-6, 1.0)}
         factor, gain, cancellation, shares = measure.noise_factor(**settings)
         self.assertAlmostEqual(cancellation, 0.0, places=12)
         self.assertAlmostEqual(factor, math.pi ** 2 / 8 * (1 + 1 / (0.05 * 50)), places=9)
         # noise cancelling doubles the gain of a matched mixer-first path
         self.assertAlmostEqual(gain, 2 * 2 * math.sin(math.pi / 4) / math.pi * 2000 / 100, places=9)
-        self.assertAlmostEqual(shares["main_baseband"], 0.0)
+        self.assertAlmostEqual(shares["main_rt"], 0.0)
+
+    def test_only_the_series_share_cancels(self):
+        # At the null a source with series share r keeps |1 - r| of its output:
+        # Rf (share 0) stays whole and the OTA's share of 2/3 keeps a third.
+        settings = dict(self.base)
+        settings["aux_transimpedance"] = 2000.0 / (0.05 * 50.0)
+        settings["main_baseband"] = {"rf": (3e-8, 0.0), "ota": (3e-8, 2 / 3)}
+        settings["uncancelled"] = {"summer": 2e-8}
+        _, gain, _, shares = measure.noise_factor(**settings)
+        reference = gain ** 2 * 4 * measure.BOLTZMANN * 300.0 * 50.0
+        self.assertAlmostEqual(shares["main_rf"] * reference, 9e-16, delta=1e-20)
+        self.assertAlmostEqual(shares["main_ota"] * reference, 1e-16, delta=1e-20)
+        self.assertAlmostEqual(shares["summer"] * reference, 4e-16, delta=1e-20)
+        # mixer-first, nothing cancels
+        settings["aux_transimpedance"] = 0.0
+        _, _, _, shares = measure.noise_factor(**settings)
+        self.assertAlmostEqual(shares["main_ota"], shares["main_rf"], places=12)
+
+    def test_quadrature_channel_through_the_auxiliary_path(self):
+        # an auxiliary cross transimpedance of half the null's carries half of
+        # the quadrature channel's series share over
+        settings = dict(self.base)
+        settings["aux_transimpedance"] = 2000.0 / (0.05 * 50.0)
+        settings["main_baseband"] = {"ota": (3e-8, 2 / 3)}
+        _, gain, _, shares = measure.noise_factor(**settings)
+        self.assertEqual(shares["main_quadrature"], 0.0)
+        settings["cross_transimpedance"] = -1000.0 / (0.05 * 50.0)
+        _, gain, _, shares = measure.noise_factor(**settings)
+        reference = gain ** 2 * 4 * measure.BOLTZMANN * 300.0 * 50.0
+        self.assertAlmostEqual(shares["main_quadrature"] * reference, (3e-8 * 2 / 3 * 0.5) ** 2,
+                               delta=1e-20)
 
     def test_wrong_sign_of_weight_adds_noise(self):
         settings = dict(self.base)
@@ -202,17 +233,68 @@ class NoiseFactor(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             measure.noise_factor(**settings)
         settings["aux_transimpedance"] = -1000.0 / (0.05 * 50.0)
-        factor, _, cancellation, _ = measure.noise_factor(**settings)
+        settings["main_baseband"] = {"rt": (1e-7, 1.0)}
+        factor, _, cancellation, shares = measure.noise_factor(**settings)
         self.assertAlmostEqual(cancellation, 1.5)
         self.assertGreater(factor, 2 * math.pi ** 2 / 8)
+        settings["main_baseband"] = {"rt": (1e-7, 0.0)}
+        _, _, _, unshared = measure.noise_factor(**settings)
+        self.assertAlmostEqual(shares["main_rt"] / unshared["main_rt"], 1.5 ** 2, places=9)
 
     def test_garbled(self):
-        for name, value in (("series_resistance", -1.0), ("gm_input_noise", math.nan),
+        for name, value in (("switch_resistance", -1.0), ("gm_input_noise", math.nan),
                             ("main_transimpedance", 0.0), ("temperature", 0.0)):
             settings = dict(self.base)
             settings[name] = value
             with self.assertRaises(MeasurementError, msg=name):
                 measure.noise_factor(**settings)
+        for field, value in (("main_baseband", {"ota": (math.nan, 0.5)}),
+                             ("main_baseband", {"ota": (1e-8, complex(math.nan, 0))}),
+                             ("uncancelled", {"summer": -1e-8})):
+            settings = dict(self.base)
+            settings[field] = value
+            with self.assertRaises(MeasurementError, msg=field):
+                measure.noise_factor(**settings)
+
+
+class SeriesShare(unittest.TestCase):
+    """A TIA with an ideal amplifier, feedback Zf, a capacitor Zg at its input
+    and the mixer's termination Zs: a voltage v at the amplifier input gives
+    v (1 + Zf/Zs + Zf/Zg) at the output and draws -v/Zs from the mixer, and
+    a series voltage e gives -e Zf/Zs with e/Zs. The share is
+    (Zf/Zs) / (1 + Zf/Zs + Zf/Zg)."""
+
+    @staticmethod
+    def tia(feedback, termination, capacitor):
+        ota_output = 1 + feedback / termination + feedback / capacitor
+        return (ota_output, -1 / termination), (-feedback / termination, 1 / termination)
+
+    def test_resistive_case(self):
+        (output, current), (series_output, series_current) = self.tia(4000, 400, 1000)
+        share = measure.series_share(output, current, series_output, series_current)
+        self.assertAlmostEqual(share.real, 2 / 3, places=12)
+        self.assertAlmostEqual(share.imag, 0.0, places=12)
+
+    def test_capacitor_at_one_megahertz(self):
+        capacitor = 1 / (2j * math.pi * 1e6 * 170e-12)
+        (output, current), series = self.tia(4000, 380, capacitor)
+        share = measure.series_share(output, current, *series)
+        expected = (4000 / 380) / (1 + 4000 / 380 + 4000 / capacitor)
+        self.assertAlmostEqual(share, expected, places=12)
+        self.assertAlmostEqual(abs(share), 0.8563, delta=1e-4)
+
+    def test_series_source_is_whole(self):
+        _, (series_output, series_current) = self.tia(4000, 400, 1000)
+        self.assertAlmostEqual(measure.series_share(2 * series_output, 2 * series_current,
+                                                    series_output, series_current), 1.0)
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            measure.series_share(0, 1, 1, 1)
+        with self.assertRaises(MeasurementError):
+            measure.series_share(1, 1, 1, 0)
+        with self.assertRaises(MeasurementError):
+            measure.series_share(1, complex(math.inf, 0), 1, 1)
 
 
 class NoiseGroups(unittest.TestCase):
@@ -226,6 +308,12 @@ class NoiseGroups(unittest.TestCase):
         self.assertAlmostEqual(groups["x1"], first, delta=1e-12)
         self.assertAlmostEqual(groups["x2"], second, delta=1e-12)
         self.assertAlmostEqual(spectrum, 2.465139e-08)
+
+    def test_split_by_inner_instance(self):
+        groups, _ = measure.noise_groups(self.text, split=("x1",))
+        self.assertEqual(sorted(groups), ["x1.xm1", "x1.xr1", "x2"])
+        self.assertAlmostEqual(groups["x1.xm1"], 1.360950e-08, delta=1e-12)
+        self.assertAlmostEqual(groups["x1.xr1"], math.hypot(1.619579e-09, 5.002174e-10), delta=1e-12)
 
     def test_missing_device_breaks_the_sum(self):
         lines = [line for line in self.text.splitlines()
