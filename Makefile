@@ -55,3 +55,13 @@ build/rtl/ftnc_cal.vvp: rtl/ftnc_cal.sv
 test-cal-loop: build/cells/cds_sampler.spice build/cells/strongarm.spice controller
 	tests/run_cal_loop.sh tt $(CAL_LOOP_DIR)
 # CONTROLLER END
+
+# RECORDS
+# Sweeps too long for CI, written to doc/ with the commit that made them.
+.PHONY: convergence crossed
+
+convergence: all
+	python3 records/record.py convergence
+
+crossed: all
+	python3 records/record.py crossed
