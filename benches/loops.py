@@ -16,7 +16,7 @@ import spice  # noqa: E402
 # new net on their own side of the probe, and everything else stays where it is.
 OTA_OUTPUTS = {
     "nets": ("outp", "outn"),
-    "drive": {"outp": ("XM11", "XM13", "XCC1"), "outn": ("XM12", "XM14", "XCC2")},
+    "drive": {"outp": ("XM5", "XM7", "XCC1"), "outn": ("XM6", "XM8", "XCC2")},
 }
 LOOPS = {
     "main_tia_i": dict(figure="main_tia", path=("xtia_mi", "xota"), **OTA_OUTPUTS),

@@ -1,28 +1,29 @@
 .subckt tia_aux inp inn outp outn vcm bias vdd vss
 
 * INPUT CAPACITORS
-* 509 pF across the inputs and 102 pF from each input to ground. Only one
-* auxiliary switch conducts at a time, so the ground capacitors carry the
-* transconductor's RF and blocker current back.
-xcd inp inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=280
-xcip inp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=56
-xcin inn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=56
+* 273 pF from each input to ground, about 280 pF with the OTA's gate
+* capacitance. Only one auxiliary switch conducts at a time, so the
+* capacitance must return to ground, not across the inputs.
+xcip inp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=150
+xcin inn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=150
 
-* INPUT ISOLATION
-* 5 ohm between the capacitors and the amplifier puts a zero near 30 MHz in the
-* feedback factor. Without it the 1.1 nF per side leaves the loop about 52 deg.
-xrip inp vp vss sky130_fd_pr__res_high_po W=5.73 L=0.5 m=20
-xrin inn vn vss sky130_fd_pr__res_high_po W=5.73 L=0.5 m=20
+* INPUT SERIES RESISTORS
+* 26 ohm between the capacitors and the amplifier. The main path sees the
+* mixer's 380 ohm beside its capacitor at g, this path about 1.2 kohm, and
+* R Ca makes up the difference in their first-order terms. Without it the
+* paths differ by about 3 deg at 1 MHz.
+xrip inp vp vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
+xrin inn vn vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
 
 * AMPLIFIER
 xota vp vn outp outn vcm bias vdd vss ota_aux
 
 * FEEDBACK
-* 0.9 kohm with 39.3 pF, pole at 4.5 MHz
-xrfp outp vn vss sky130_fd_pr__res_high_po W=2.85 L=6.64
-xrfn outn vp vss sky130_fd_pr__res_high_po W=2.85 L=6.64
-xcfp outp vn sky130_fd_pr__cap_mim_m3_1 W=30 L=29.5 m=22
-xcfn outn vp sky130_fd_pr__cap_mim_m3_1 W=30 L=29.5 m=22
+* 1.0 kohm with 26 pF, the main TIA's Rf Cf
+xrfp outp vn vss sky130_fd_pr__res_high_po W=2.85 L=7.6
+xrfn outn vp vss sky130_fd_pr__res_high_po W=2.85 L=7.6
+xcfp outp vn sky130_fd_pr__cap_mim_m3_1 W=30 L=27 m=16
+xcfn outn vp sky130_fd_pr__cap_mim_m3_1 W=30 L=27 m=16
 
 * WIRE LOAD ESTIMATES
 * Feedback and output routing, about 200 um of metal 2 per net

@@ -1,29 +1,38 @@
 .subckt tia_main xp xn gp gn outp outn vcm bias vdd vss
 
 * INPUT RESISTORS
-* Rt is 30 ohm so that Rt plus the main switch (about 20 ohm) is 50 ohm.
-xrtp xp gp vss sky130_fd_pr__res_high_po W=5.73 L=1.89 m=6
-xrtn xn gn vss sky130_fd_pr__res_high_po W=5.73 L=1.89 m=6
+* Rt is 25.7 ohm. With the switch it sets the match; the capacitor sits at g only.
+xrtp xp gp vss sky130_fd_pr__res_high_po W=5.73 L=1.89 m=7
+xrtn xn gn vss sky130_fd_pr__res_high_po W=5.73 L=1.89 m=7
 
 * VIRTUAL-GROUND CAPACITORS
-* 51 pF each at g only; x keeps only parasitics so the mixer stays resistive.
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=28
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=28
+* 164 pF each, about 180 pF with the OTA's gate capacitance. x keeps only
+* parasitics so the mixer stays resistive.
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=90
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=90
+
+* INPUT SERIES RESISTORS
+* 26 ohm between g and the amplifier puts a zero near 34 MHz in the feedback
+* factor. With the switches open, g has nothing but Cg, and the loop keeps
+* 55 deg at ff_hot only with it.
+xrip gp vp vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
+xrin gn vn vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
 
 * AMPLIFIER
-xota gp gn outp outn vcm bias vdd vss ota_main
+xota vp vn outp outn vcm bias vdd vss ota_main
 
 * FEEDBACK
-* 2 kohm with 17.7 pF, pole at 4.5 MHz
-xrfp outp gn vss sky130_fd_pr__res_high_po W=2.85 L=16.29
-xrfn outn gp vss sky130_fd_pr__res_high_po W=2.85 L=16.29
-xcfp outp gn sky130_fd_pr__cap_mim_m3_1 W=30 L=29.2 m=10
-xcfn outn gp sky130_fd_pr__cap_mim_m3_1 W=30 L=29.2 m=10
+* 4.0 kohm with 6.6 pF, pole at 6 MHz. Rf Cf equals Rf Cf of the auxiliary TIA,
+* and (Rf / wu) Cg equals its (Rf / wu) Ca, so the two paths share their poles.
+xrfp outp vn vss sky130_fd_pr__res_high_po W=2.85 L=33.5
+xrfn outn vp vss sky130_fd_pr__res_high_po W=2.85 L=33.5
+xcfp outp vn sky130_fd_pr__cap_mim_m3_1 W=30 L=27 m=4
+xcfn outn vp sky130_fd_pr__cap_mim_m3_1 W=30 L=27 m=4
 
 * WIRE LOAD ESTIMATES
 * Feedback and output routing, about 200 um of metal 2 per net
-cw_gp gp vss 20f
-cw_gn gn vss 20f
+cw_vp vp vss 20f
+cw_vn vn vss 20f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 
