@@ -2,10 +2,11 @@
 + phase1 phase0 aux_en vcm bias vdd vss
 
 * MAIN INPUTS
-* Rsm and Rsf are 56 of the weight DAC's 112 kohm units, so w(code) holds
-* its ratio at every corner. mp drives the node that feeds outp.
-xrmp mp sn vss sky130_fd_pr__res_high_po W=0.35 L=111.6 m=56
-xrmn mn sp vss sky130_fd_pr__res_high_po W=0.35 L=111.6 m=56
+* Rsm is 52 of the weight DAC's 52 kohm units (1 kohm), so the auxiliary
+* weight (32 + code)/52 is a ratio of like resistors at every corner. mp
+* drives the node that feeds outp.
+xrmp mp sn vss sky130_fd_pr__res_high_po W=0.35 L=51.3 m=52
+xrmn mn sp vss sky130_fd_pr__res_high_po W=0.35 L=51.3 m=52
 
 * AUXILIARY WEIGHT AND PHASE
 * ap and cp land on sp, the node that feeds outn, which gives the auxiliary
