@@ -14,13 +14,13 @@ C {iopin.sym} -300 240 0 0 {name=p7 lab=bias}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
 T {STEERING LOGIC, p = test_en and test_pol, q = test_en and not test_pol} 0 -120 0 0 0.2 0.2 {}
-T {always-on copy of MPE at 2/30 for MPB and MPX, matches the source drop} 2125 475 0 0 0.2 0.2 {}
+T {always-on copy of MPE at 2/12.5 for MPB and MPX, matches the source drop} 2125 475 0 0 0.2 0.2 {}
 T {L=1 mirrors hold the source and sink within 8 %} 2645 475 0 0 0.2 0.2 {}
 T {20 uA into the sink reference} 45 695 0 0 0.2 0.2 {}
-T {always-on copy of MNE at 1/30} 1085 695 0 0 0.2 0.2 {}
+T {always-on copy of MNE at 1/12.5} 1085 695 0 0 0.2 0.2 {}
 T {enable, off while test_en is low} 1605 695 0 0 0.2 0.2 {}
-T {30x MPB, 0.6 mA source} 2125 695 0 0 0.2 0.2 {}
-T {30x MNB, 0.6 mA sink} 2645 695 0 0 0.2 0.2 {}
+T {12.5x MPB, 250 uA source} 2125 695 0 0 0.2 0.2 {}
+T {12.5x MNB, 250 uA sink} 2645 695 0 0 0.2 0.2 {}
 T {steering, about 100 ohm; the g or x node sits on the single drain strip} 565 915 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPENB W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 2100 470 0 0 {name=l65 lab=pref_s}
 C {lab_pin.sym} 2060 440 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 2100 410 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2100 440 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 440 0 0 {name=MPB W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 440 0 0 {name=MPB W=10 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2620 470 0 0 {name=l69 lab=bias}
 C {lab_pin.sym} 2580 440 0 0 {name=l70 lab=bias}
 C {lab_pin.sym} 2620 410 0 0 {name=l71 lab=pref_s}
 C {lab_pin.sym} 2620 440 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPX W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPX W=10 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 20 690 0 0 {name=l73 lab=nref}
 C {lab_pin.sym} -20 660 0 0 {name=l74 lab=bias}
 C {lab_pin.sym} 20 630 0 0 {name=l75 lab=pref_s}
 C {lab_pin.sym} 20 660 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNB W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNB W=4 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1060 630 0 0 {name=l81 lab=nref_s}
 C {lab_pin.sym} 1020 660 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 1060 690 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1060 660 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=MPE1 W=60 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=MPE1 W=25 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1580 690 0 0 {name=l85 lab=src_s1}
 C {lab_pin.sym} 1540 660 0 0 {name=l86 lab=en_b}
 C {lab_pin.sym} 1580 630 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1580 660 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=MPS1 W=300 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=MPS1 W=125 L=1 nf=25 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2100 690 0 0 {name=l89 lab=src1}
 C {lab_pin.sym} 2060 660 0 0 {name=l90 lab=bias}
 C {lab_pin.sym} 2100 630 0 0 {name=l91 lab=src_s1}
 C {lab_pin.sym} 2100 660 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 660 0 0 {name=MNS1 W=120 L=1 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2600 660 0 0 {name=MNS1 W=50 L=1 nf=25 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2620 630 0 0 {name=l93 lab=snk1}
 C {lab_pin.sym} 2580 660 0 0 {name=l94 lab=nref}
 C {lab_pin.sym} 2620 690 0 0 {name=l95 lab=snk_s1}
 C {lab_pin.sym} 2620 660 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNE1 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNE1 W=8.4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2100 850 0 0 {name=l113 lab=xip}
 C {lab_pin.sym} 2060 880 0 0 {name=l114 lab=p}
 C {lab_pin.sym} 2100 910 0 0 {name=l115 lab=snk1}
 C {lab_pin.sym} 2100 880 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 880 0 0 {name=MPE2 W=60 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 880 0 0 {name=MPE2 W=25 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 2620 910 0 0 {name=l117 lab=src_s2}
 C {lab_pin.sym} 2580 880 0 0 {name=l118 lab=en_b}
 C {lab_pin.sym} 2620 850 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 2620 880 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPS2 W=300 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPS2 W=125 L=1 nf=25 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 20 1130 0 0 {name=l121 lab=src2}
 C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=bias}
 C {lab_pin.sym} 20 1070 0 0 {name=l123 lab=src_s2}
 C {lab_pin.sym} 20 1100 0 0 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNS2 W=120 L=1 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNS2 W=50 L=1 nf=25 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 540 1070 0 0 {name=l125 lab=snk2}
 C {lab_pin.sym} 500 1100 0 0 {name=l126 lab=nref}
 C {lab_pin.sym} 540 1130 0 0 {name=l127 lab=snk_s2}
 C {lab_pin.sym} 540 1100 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1100 0 0 {name=MNE2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1100 0 0 {name=MNE2 W=8.4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
