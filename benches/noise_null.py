@@ -1,11 +1,8 @@
 """Distance of the trimmed code from the true noise null, for the mismatch samples.
 
-The two-point trim finds the code with the injector, as the controller does.
-An ideal floating current across each main I input resistor (the series test
-voltage that the noise of Rt sees) then gives its own residual at that code.
-A source-sink mismatch in the injector that moved the calibration null away
-from the noise null would show here, while the test residual rows, which
-measure the same false null, would still pass.
+The residual bench now reads this figure in its own transient, as
+ideal_residual_db. This bench runs the same trim and transient and prints
+that figure under the name residual_db.
 """
 
 import receiver
@@ -14,8 +11,8 @@ import spice
 
 def main():
     code = receiver.trimmed_code()
-    at_code, disabled, residual_db = receiver.ideal_residual(code)
-    receiver.emit_residual(at_code, disabled, residual_db)
+    _, ideal = receiver.residuals_with_ideal(code, name="noise_null")
+    receiver.emit_residual(*ideal)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import measure
 import spice
@@ -11,16 +12,10 @@ LEVEL = 4 * CLOCK_PERIOD
 LEVEL_SETTLE = 230e-9
 EDGE = 100e-12
 TOP_CODE = 63
-# Levels in each state of a test-response transient, each read over its last
-# stretch. A state that holds the auxiliary path's response takes a high, a
-# low and a high, which remove a linear drift, and comes late: that response
-# still grows for about a microsecond after the LO starts. The auxiliary path
-# disabled gives a large response of the main path alone, and takes a high
-# and a low first. The first level of a state also
-# carries the settling from the switch; reading it moved the two-point
-# responses at tt by 1.2 % (design notes, Benches).
-AUX_LEVELS = 3
-MAIN_ONLY_LEVELS = 2
+# Polarity levels read at each end of the code range in the two-point trim.
+# Two levels (one flip) remove no drift, which is under 1 % of the large
+# responses there once the levels settle.
+TRIM_LEVELS = 2
 # Transient accuracy of every receiver bench. reltol = 2e-3 with a 100 ps
 # step limit gave the same two-point code at tt as the defaults with 50 ps,
 # in 43 % of the CPU time (design notes, Benches).
@@ -45,26 +40,6 @@ def static_controls(code, phase=0, aux_en=1, test_en=0, track=0, strobe=0):
     return "\n".join(lines)
 
 
-def stepped(name, first, second, at):
-    """A control pin that changes from one logic level to another at a time."""
-    vdd = spice.corner_vdd()
-    a, b = vdd * first, vdd * second
-    return f"v{name} {name} 0 pwl(0 {a} {at:.6e} {a} {at + EDGE:.6e} {b})"
-
-
-def stepped_code(first, second, at):
-    return "\n".join(stepped(f"code{index}", a, b, at)
-                     for index, a, b in zip(range(5, -1, -1), bits(first), bits(second)))
-
-
-def polarity_square(count):
-    """test_pol low for the first level, then alternating; and the schedule."""
-    line = (f"vtest_pol test_pol 0 pulse(0 {{vdd}} {LEVEL:.6e} {EDGE:.1e} {EDGE:.1e} "
-            f"{LEVEL - EDGE:.6e} {2 * LEVEL:.6e})")
-    levels = [(index * LEVEL, (index + 1) * LEVEL, index % 2) for index in range(count)]
-    return line, levels
-
-
 def supply():
     return "vsupply vdd 0 {vdd}\niref vdd ibias 20u"
 
@@ -75,23 +50,57 @@ def transient(stop, step=STEP_LIMIT):
     return f"option reltol={RELTOL:g}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
 
 
-def state_response(time, values, levels):
-    """The test response of one state from its levels."""
-    if len(levels) == 2:
-        return measure.level_difference(time, values, levels, LEVEL_SETTLE)
-    return measure.polarity_response(time, values, levels, LEVEL_SETTLE)
+# TEST-RESPONSE SCHEDULES
+class Slot(NamedTuple):
+    """One level of a test-response transient."""
+    code: int
+    polarity: int
+    aux_en: int = 1
+    ideal: int = 0    # polarity of the ideal series source, where the deck has one
 
 
-def test_response_pair(name, first_controls, switch_lines, switch_at_level, count, replace=None):
-    """One transient with the test current toggling, switched from one state to
-    another at a level boundary. Returns the test response in each state."""
-    square, levels = polarity_square(count)
+def slot_windows(slots):
+    return [(index * LEVEL, (index + 1) * LEVEL) for index in range(len(slots))]
+
+
+def steps(levels):
+    """Breakpoints of a signal that holds one value a slot, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = index * LEVEL
+            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+    return points
+
+
+def logic_wave(name, levels):
+    vdd = spice.corner_vdd()
+    text = " ".join(f"{time:.6e} {vdd * level:.4f}" for time, level in steps(levels))
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def schedule_controls(slots):
+    for slot in slots:
+        bits(slot.code)
+        if {slot.polarity, slot.aux_en, slot.ideal} - {0, 1}:
+            raise ValueError(f"{slot} holds a level that is not 0 or 1")
+    lines = [logic_wave(f"code{index}", [(slot.code >> index) & 1 for slot in slots])
+             for index in range(5, -1, -1)]
+    lines.append(logic_wave("aux_en", [slot.aux_en for slot in slots]))
+    lines.append(logic_wave("test_pol", [slot.polarity for slot in slots]))
+    return "\n".join(lines)
+
+
+def test_transient(name, slots, phase=0, replace=None):
+    """One transient through a schedule of slots, with the test current on.
+    Returns the columns time and out_i."""
+    fixed = [line for line in static_controls(0, phase, 1, 1).splitlines()
+             if not line.startswith(("vcode", "vaux_en"))]
     body = "\n".join([
         supply(),
         ".include " + str(spice.ROOT / "benches" / "frame.inc"),
-        first_controls,
-        switch_lines,
-        square,
+        *fixed,
+        schedule_controls(slots),
         "vant ant_s 0 0",
         ".control",
         "set num_threads=1",
@@ -99,30 +108,31 @@ def test_response_pair(name, first_controls, switch_lines, switch_at_level, coun
         "set wr_vecnames",
         "option numdgt=9",
         "save v(out_ip) v(out_in)",
-        transient(count * LEVEL),
+        transient(len(slots) * LEVEL),
         "let out_i = v(out_ip) - v(out_in)",
         f"wrdata {name}.txt out_i",
         ".endc",
     ])
-    text = spice.deck(f"{name} test response", body, replace=replace)
-    spice.run(name, text)
-    columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
-    first = levels[:switch_at_level]
-    second = levels[switch_at_level:]
-    return (state_response(columns["time"], columns["out_i"], first),
-            state_response(columns["time"], columns["out_i"], second))
+    spice.run(name, spice.deck(f"{name} test response", body, replace=replace))
+    return spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
+
+
+def response(columns, slots, indices, field="polarity"):
+    """Test response over some slots. Two give a plain difference, three or
+    more also remove a linear drift."""
+    windows = slot_windows(slots)
+    levels = [(*windows[index], getattr(slots[index], field)) for index in indices]
+    if len(levels) == 2:
+        return measure.level_difference(columns["time"], columns["out_i"], levels, LEVEL_SETTLE)
+    return measure.polarity_response(columns["time"], columns["out_i"], levels, LEVEL_SETTLE)
 
 
 def two_point_trim(phase=0):
     """Two-point transistor trim: test response at codes 0 and 63, interpolated."""
-    # code 0 still weights the auxiliary path by 28/56, so both states take
-    # three levels, and code 63 comes last (design notes, Benches)
-    switch = AUX_LEVELS
-    at = switch * LEVEL
-    controls = "\n".join(line for line in static_controls(0, phase, 1, 1).splitlines()
-                         if not line.startswith("vcode"))
-    low, high = test_response_pair("trim", controls, stepped_code(0, TOP_CODE, at), switch,
-                                   switch + AUX_LEVELS)
+    slots = [Slot(code, index % 2) for code in (0, TOP_CODE) for index in range(TRIM_LEVELS)]
+    columns = test_transient("trim", slots, phase)
+    low = response(columns, slots, range(TRIM_LEVELS))
+    high = response(columns, slots, range(TRIM_LEVELS, 2 * TRIM_LEVELS))
     code, inside = measure.two_point_code(low, high, TOP_CODE)
     return code, inside, low, high
 
@@ -138,22 +148,50 @@ def trimmed_code(phase=0):
     return code
 
 
-def residual(code, phase=0, name="residual", test_en=1, replace=None):
+# RESIDUAL SCHEDULES
+# (polarity, aux_en) a slot. The disabled state gives the large response of
+# the main path alone and takes two levels. The state at the code lies near
+# the null, so its three levels remove a linear drift.
+RESIDUAL_SLOTS = ((0, 0), (1, 0), (0, 1), (1, 1), (0, 1))
+
+# (polarity, aux_en, ideal) a slot. In the disabled state the injector flips
+# and then the ideal source. At the code the injector toggles while the ideal
+# source holds, then the ideal source toggles while the injector holds. The
+# code state comes in at the polarity of the level before it, as a code step
+# does in the calibration.
+IDEAL_RESIDUAL_SLOTS = ((0, 0, 0), (1, 0, 0), (0, 0, 1),
+                        (0, 1, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (0, 1, 1))
+
+
+def residual(code, phase=0, name="residual"):
     """Test response with the auxiliary path disabled, then at a code."""
-    switch = MAIN_ONLY_LEVELS
-    at = switch * LEVEL
-    controls = "\n".join(line for line in static_controls(code, phase, 1, test_en).splitlines()
-                         if not line.startswith("vaux_en"))
-    disabled, at_code = test_response_pair(name, controls, stepped("aux_en", 0, 1, at), switch,
-                                           switch + AUX_LEVELS, replace=replace)
+    slots = [Slot(code, polarity, aux_en) for polarity, aux_en in RESIDUAL_SLOTS]
+    columns = test_transient(name, slots, phase)
+    disabled = response(columns, slots, (0, 1))
+    at_code = response(columns, slots, (2, 3, 4))
     return at_code, disabled, measure.residual_db(at_code, disabled)
 
 
-def emit_residual(at_code, disabled, residual_db):
+def residuals_with_ideal(code, phase=0, name="residual"):
+    """The injector's residual and that of an ideal series test source, from
+    one transient. Returns two (at code, disabled, residual dB) triples."""
+    slots = [Slot(code, polarity, aux_en, ideal)
+             for polarity, aux_en, ideal in IDEAL_RESIDUAL_SLOTS]
+    copy = with_ideal_test_source(name, slots)
+    columns = test_transient(name, slots, phase, replace={"ftnc_rx": copy})
+    disabled = response(columns, slots, (0, 1))
+    at_code = response(columns, slots, (3, 4, 5))
+    ideal_disabled = response(columns, slots, (0, 2), field="ideal")
+    ideal_at_code = response(columns, slots, (5, 6, 7), field="ideal")
+    return ((at_code, disabled, measure.residual_db(at_code, disabled)),
+            (ideal_at_code, ideal_disabled, measure.residual_db(ideal_at_code, ideal_disabled)))
+
+
+def emit_residual(at_code, disabled, residual_db, prefix=""):
     """Print a residual and the two responses that make it."""
-    spice.emit("response_code_mv", 1e3 * at_code)
-    spice.emit("response_disabled_mv", 1e3 * disabled)
-    spice.emit("residual_db", residual_db)
+    spice.emit(f"{prefix}response_code_mv", 1e3 * at_code)
+    spice.emit(f"{prefix}response_disabled_mv", 1e3 * disabled)
+    spice.emit(f"{prefix}residual_db", residual_db)
 
 
 def dbm_to_peak(dbm, resistance=50.0):
@@ -161,21 +199,20 @@ def dbm_to_peak(dbm, resistance=50.0):
     return 2 * math.sqrt(2 * resistance * 10 ** (dbm / 10) * 1e-3)
 
 
-IDEAL_TEST_CURRENT = 0.6e-3
+# about the injector's own current, so both residuals see like responses
+IDEAL_TEST_CURRENT = 250e-6
 
 
-def with_ideal_test_source(name):
+def with_ideal_test_source(name, slots):
     """A copy of the receiver with an ideal floating test current across each
-    main I input resistor, toggling with test_pol's schedule.
+    main I input resistor, following the slots' ideal polarity.
 
     This is the voltage It x Rt in series with the main path that the noise
     of Rt sees, so the residual it leaves is the true distance from the noise
     null, whatever the injector's own source-sink mismatch.
     """
-    level = LEVEL
-    current = IDEAL_TEST_CURRENT
-    wave = (f"pulse({-current:.4e} {current:.4e} {level:.6e} {EDGE:.1e} {EDGE:.1e} "
-            f"{level - EDGE:.6e} {2 * level:.6e})")
+    wave = "pwl(" + " ".join(f"{time:.6e} {IDEAL_TEST_CURRENT * (2 * level - 1):.4e}"
+                             for time, level in steps([slot.ideal for slot in slots])) + ")"
     text = (spice.ROOT / "netlist" / "ftnc_rx.spice").read_text()
     marker = ".ends ftnc_rx"
     if text.count(marker) != 1:
@@ -186,9 +223,3 @@ def with_ideal_test_source(name):
     path = spice.environment()[2] / f"{name}_ftnc_rx.spice"
     path.write_text(text.replace(marker, sources + marker))
     return path
-
-
-def ideal_residual(code, phase=0, name="ideal_residual"):
-    """Residual at a code for the ideal series test voltage, the injector off."""
-    copy = with_ideal_test_source(name)
-    return residual(code, phase, name, test_en=0, replace={"ftnc_rx": copy})

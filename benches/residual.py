@@ -4,8 +4,9 @@ import spice
 
 def main():
     code = receiver.trimmed_code()
-    at_code, disabled, residual_db = receiver.residual(code)
-    receiver.emit_residual(at_code, disabled, residual_db)
+    injector, ideal = receiver.residuals_with_ideal(code)
+    receiver.emit_residual(*injector)
+    receiver.emit_residual(*ideal, prefix="ideal_")
 
 
 if __name__ == "__main__":
