@@ -23,7 +23,7 @@ C {ipin.sym} -600 600 0 0 {name=p16 lab=vcm}
 C {iopin.sym} -600 640 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -600 680 0 0 {name=p18 lab=vss}
 T {vcm is not used inside} -600 760 0 0 0.2 0.2 {}
-T {w(code) = (BASE + code) / D, BASE the units of RBASEP and RBASEN, D the units of Rsm in the summer, 52 kohm a unit} -400 -300 0 0 0.2 0.2 {}
+T {w(code) = (base + code) / D, with base the units of RBASEP and RBASEN and D the units of Rsm in the summer, 52 kohm a unit} -400 -300 0 0 0.2 0.2 {}
 T {Every switch is 2 um a finger and one finger a unit, so its on-resistance scales with its branch.} -400 -270 0 0 0.2 0.2 {}
 T {aux_en low opens the common switches and ties the far ends together, a differential virtual ground,} -400 -240 0 0 0.2 0.2 {}
 T {so the summer keeps the feedback factor it has at the same code.} -400 -215 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 90 0 0 {name=l5 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=aux_en}
 C {lab_pin.sym} 20 150 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {about 10 ohm at ss_cold, 2 % of the array at code 63} 200 -100 0 0 0.2 0.2 {}
+T {about 13 ohm at ss_cold, 2.4 % of the array at code 63} 200 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MEAP W=160 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -294,4 +294,4 @@ C {sky130_fd_pr/res_high_po.sym} 1700 620 0 0 {name=RQ1N W=0.35 L=51.3 model=res
 C {lab_pin.sym} 1700 590 0 0 {name=l148 sig_type=std_logic lab=eq1n}
 C {lab_pin.sym} 1700 650 0 0 {name=l149 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1680 620 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {phase branches: 6 and 12 units turn the auxiliary vector by about 6 and 12 degrees at w near 1.2} 1400 720 0 0 0.2 0.2 {}
+T {phase branches: 6 and 12 units turn the auxiliary vector by about 5.4 and 10.6 degrees at code 32} 1400 720 0 0 0.2 0.2 {}
