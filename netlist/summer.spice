@@ -18,13 +18,13 @@ xdac ap an cp cn sp sn code5 code4 code3 code2 code1 code0 phase1 phase0
 xota sp sn outp outn vcm bias vdd vss ota_summer
 
 * FEEDBACK
-* Rsf is 1 kohm, 112 of the weight DAC's units, and Rsm must equal it. Csf 29 pF
+* Rsf is 1 kohm, 52 of the weight DAC's units like Rsm. Csf 29 pF
 * puts the second baseband pole at 5.5 MHz, 4.6 MHz at ss_cold, where the test
 * levels then settle to 1 % in 265 ns. The 310 ohm in series with Csf holds
 * the feedback factor below one at high frequency, which the loop needs for
 * its phase margin.
-xrfp outp sn vss sky130_fd_pr__res_high_po W=0.35 L=111.6 m=112
-xrfn outn sp vss sky130_fd_pr__res_high_po W=0.35 L=111.6 m=112
+xrfp outp sn vss sky130_fd_pr__res_high_po W=0.35 L=51.3 m=52
+xrfn outn sp vss sky130_fd_pr__res_high_po W=0.35 L=51.3 m=52
 xcfp outp cfp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=16
 xcfn outn cfn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=16
 xrsp cfp sn vss sky130_fd_pr__res_high_po W=2.85 L=1.64
