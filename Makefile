@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := $(CURDIR)/build
 
-CELLS := bias gm_classab mixer_quad test_injector ota_main ota_aux ota_summer weight_dac cds_sampler strongarm
+CELLS := bias gm_classab mixer_quad mixer_quad_aux test_injector ota_main ota_aux ota_summer weight_dac cds_sampler strongarm
 CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 .PHONY: all cells test unit signoff demo clean

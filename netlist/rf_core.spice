@@ -7,13 +7,8 @@ xgm rf gm_out vcm ib_gm vdd vss gm_classab
 * MAIN QUAD
 xmain rf xip xqp xin xqn lo0 lo90 lo180 lo270 vss mixer_quad
 
-* AUXILIARY QUADS
-* Five unit quads in parallel keep the auxiliary switch under 6 ohm at ss_cold.
-xaux1 gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad
-xaux2 gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad
-xaux3 gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad
-xaux4 gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad
-xaux5 gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad
+* AUXILIARY QUAD
+xaux gm_out aip aqp ain aqn lo0 lo90 lo180 lo270 vss mixer_quad_aux
 
 * TEST CURRENT INJECTOR
 xinj gip gin xip xin test_en test_pol ib_inj vdd vss test_injector
