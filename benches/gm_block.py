@@ -18,8 +18,9 @@ def transconductor():
     current and its output resistance.
 
     The output rests on 225 ohm to VCM, as the auxiliary TIAs hold it, and on
-    1 nF that shorts it at RF. The 225 ohm is noiseless, so the noise is the
-    transconductor's own.
+    1 ohm and 1 uF that short it at RF. The 225 ohm is noiseless, so the noise
+    is the transconductor's own. The current includes the 20 uA that ib_gm
+    draws from the cell.
     """
     body = "\n".join([
         "vsupply vdd 0 {vdd}",

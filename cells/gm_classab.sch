@@ -16,8 +16,8 @@ T {84 fingers of the MNB unit} 45 35 0 0 0.2 0.2 {}
 T {96 fingers of MPR} 565 35 0 0 0.2 0.2 {}
 T {15 pF, bottom plate on the gate side} 1085 35 0 0 0.2 0.2 {}
 T {15 pF, bottom plate on the gate side} 1605 35 0 0 0.2 0.2 {}
-T {5 kohm, 80 ns with CN} 2125 35 0 0 0.2 0.2 {}
-T {1.8 kohm, pole with CP far above the loop crossover} 2645 35 0 0 0.2 0.2 {}
+T {3 kohm, 46 ns with CN} 2125 35 0 0 0.2 0.2 {}
+T {0.76 kohm, 12 ns with CP} 2645 35 0 0 0.2 0.2 {}
 T {CONSTANT-GM REFERENCE} 0 100 0 0 0.2 0.2 {}
 T {two MN fingers at MN current density} 45 255 0 0 0.2 0.2 {}
 T {4x MNB} 565 255 0 0 0.2 0.2 {}
@@ -64,11 +64,11 @@ C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=gn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CP model=cap_mim_m3_1 W=25 L=25 MF=12 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l11 lab=rf}
 C {lab_pin.sym} 1560 30 0 0 {name=l12 lab=gp}
-C {sky130_fd_pr/res_high_po.sym} 2080 0 0 0 {name=RN W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2080 0 0 0 {name=RN W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 -30 0 0 {name=l13 lab=nref}
 C {lab_pin.sym} 2080 30 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 2060 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RP W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RP W=0.69 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l16 lab=pref}
 C {lab_pin.sym} 2600 30 0 0 {name=l17 lab=gp}
 C {lab_pin.sym} 2580 0 0 0 {name=l18 lab=vss}
