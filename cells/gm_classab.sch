@@ -12,7 +12,7 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
 T {The loops bench breaks the output loop at net ctrl, on the gate of MNC.} 0 -200 0 0 0.2 0.2 {}
 T {INVERTER AND COUPLING} 0 -120 0 0 0.2 0.2 {}
-T {84 fingers of the MNB unit} 45 35 0 0 0.2 0.2 {}
+T {84 fingers of 5 um, as in MNB and MNR} 45 35 0 0 0.2 0.2 {}
 T {96 fingers of MPR} 565 35 0 0 0.2 0.2 {}
 T {15 pF, bottom plate on the gate side} 1085 35 0 0 0.2 0.2 {}
 T {15 pF, bottom plate on the gate side} 1605 35 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ T {share set by the output loop} 2645 695 0 0 0.2 0.2 {}
 T {OUTPUT LOOP} 0 760 0 0 0.2 0.2 {}
 T {2 uA tail} 45 915 0 0 0.2 0.2 {}
 T {lvt pair in its own well} 565 915 0 0 0.2 0.2 {}
-T {64 um2 keeps the offset near 2 mV} 1085 915 0 0 0.2 0.2 {}
+T {64 um2, offset sigma 1.6 mV} 1085 915 0 0 0.2 0.2 {}
 T {18 pF to nref, so ctrl rises with the bias at power-up} 2645 915 0 0 0.2 0.2 {}
 T {SENSE FILTER} 0 980 0 0 0.2 0.2 {}
 T {50 kohm with CS keeps the RF swing out of the loop amplifier} 45 1135 0 0 0.2 0.2 {}
