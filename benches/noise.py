@@ -105,12 +105,13 @@ def with_ota_sources(name):
     so the bench can drive the OTA's input noise voltage from outside."""
     text = (spice.ROOT / "netlist" / "tia_main.spice").read_text()
     lines = text.splitlines()
-    hits = [k for k, line in enumerate(lines) if line.split()[:3] == ["xota", "gp", "gn"]]
+    hits = [k for k, line in enumerate(lines) if line.split()[:1] == ["xota"]]
     if len(hits) != 1:
-        raise spice.SimulationError("tia_main has no single line 'xota gp gn ...'")
+        raise spice.SimulationError("tia_main has no single xota line")
     words = lines[hits[0]].split()
-    lines[hits[0]] = " ".join(["vota_p gp gp_ota dc 0 ac 0\nvota_n gn gn_ota dc 0 ac 0\nxota",
-                               "gp_ota", "gn_ota"] + words[3:])
+    positive, negative = words[1:3]
+    lines[hits[0]] = "\n".join([f"vota_p {positive} ota_p dc 0 ac 0", f"vota_n {negative} ota_n dc 0 ac 0",
+                                " ".join(["xota", "ota_p", "ota_n"] + words[3:])])
     path = spice.environment()[2] / f"{name}_tia_main.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -124,7 +125,9 @@ AC_RUNS = {
     "ota": ("@v.xtia_m.vota_p[acmag]", "@v.xtia_m.vota_n[acmag]"),
     "rf": ("irf_p", "irf_n"),
 }
-MAIN_TIA_PARTS = {"xrtp": "rt", "xrtn": "rt", "xrfp": "rf", "xrfn": "rf", "xota": "ota"}
+# the resistors between g and the OTA are in series with its input, like its noise
+MAIN_TIA_PARTS = {"xrtp": "rt", "xrtn": "rt", "xrfp": "rf", "xrfn": "rf", "xota": "ota",
+                  "xrip": "ota_input", "xrin": "ota_input"}
 
 
 def alter(source, value):
@@ -295,6 +298,7 @@ def main():
         shares[part] = measure.series_share(complex_value(values, f"out_{part}"),
                                             complex_value(values, f"term_{part}"), *series)
         spice.emit(f"series_share_main_{part}", abs(shares[part]), 4)
+    shares["ota_input"] = shares["ota"]
 
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     # current division between the transconductor's output resistance and the switch

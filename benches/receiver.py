@@ -1,4 +1,5 @@
 import math
+import os
 from typing import NamedTuple
 
 import measure
@@ -18,8 +19,9 @@ TOP_CODE = 63
 TRIM_LEVELS = 2
 # Transient accuracy of every receiver bench. reltol = 2e-3 with a 100 ps
 # step limit gave the same two-point code at tt as the defaults with 50 ps,
-# in 43 % of the CPU time (design notes, Benches).
-RELTOL = 2e-3
+# in 43 % of the CPU time (design notes, Benches). A corner parameter reltol
+# sets another, for the convergence record.
+RELTOL = float(os.environ.get("SIGNOFF_RELTOL", "2e-3"))
 STEP_LIMIT = 100e-12
 
 
