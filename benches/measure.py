@@ -54,6 +54,22 @@ def phasor(time, values, frequency, start, stop):
     return 2 * numpy.trapezoid(samples * taper * carrier, grid) / numpy.trapezoid(taper, grid)
 
 
+def harmonic(time, values, frequency, start, stop):
+    """Complex amplitude of a tone over a window that holds whole cycles of it,
+    with no taper. DC and every other whole number of cycles in the window
+    drop out exactly, so a window of one IF cycle can read the IF and twice
+    the IF apart."""
+    time, values = _checked(time, values)
+    if frequency <= 0:
+        raise MeasurementError("frequency must be positive")
+    cycles = frequency * (stop - start)
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasurementError(f"the window holds {cycles:.4f} cycles, not a whole number")
+    grid, samples = _window(time, values, start, stop)
+    carrier = numpy.exp(-2j * math.pi * frequency * grid)
+    return 2 * numpy.trapezoid(samples * carrier, grid) / (stop - start)
+
+
 def mean(time, values, start, stop):
     time, values = _checked(time, values)
     grid, samples = _window(time, values, start, stop)
@@ -174,7 +190,8 @@ def series_share(output, termination_current, series_output, series_current):
 
 def noise_factor(*, temperature, source_resistance, main_resistance, switch_resistance,
                  main_transimpedance, aux_transimpedance, aux_transconductance,
-                 main_baseband, uncancelled, gm_input_noise, cross_transimpedance=0.0):
+                 main_baseband, uncancelled, gm_input_noise, cross_transimpedance=0.0,
+                 baseband_cancellation=None, switch_cancellation=None):
     """Estimated noise factor of the noise-cancelling receiver at one IF.
 
     Follows Murphy, sections 3.5.4 and 3.7, for a resistive RF node: the
@@ -198,6 +215,10 @@ def noise_factor(*, temperature, source_resistance, main_resistance, switch_resi
     output from the quadrature channel's main-path noise, which an RF phase
     shift in the auxiliary path carries over and the phase branches can
     null. The quadrature channel's main TIA is taken equal to this one's.
+
+    baseband_cancellation and switch_cancellation, where given, are the
+    complex cancellations measured on transistors for a series source at
+    baseband and at RF, in place of the ratio of the transimpedances.
     """
     values = dict(temperature=temperature, source_resistance=source_resistance,
                   main_resistance=main_resistance, switch_resistance=switch_resistance,
@@ -228,16 +249,21 @@ def noise_factor(*, temperature, source_resistance, main_resistance, switch_resi
     if abs(signal) == 0:
         raise MeasurementError("the paths cancel the signal")
     cancelled = series / (share * main_transimpedance)
+    for value in (baseband_cancellation, switch_cancellation):
+        if value is not None and not numpy.isfinite(value):
+            raise MeasurementError("measured cancellation is not finite")
+    baseband = cancelled if baseband_cancellation is None else baseband_cancellation
+    switch = cancelled if switch_cancellation is None else switch_cancellation
 
     reference = abs(signal) ** 2 * four_kt * source_resistance
     contributions = {
         "antenna": FOLDING * reference,
-        "switch": FOLDING * abs(series) ** 2 * four_kt * switch_resistance,
+        "switch": FOLDING * abs(share * main_transimpedance * switch) ** 2 * four_kt * switch_resistance,
         "transconductor": FOLDING * (DIFFERENTIAL_SHARE * aux_transconductance
                                      * abs(aux_transimpedance) * gm_input_noise) ** 2,
     }
     for name, (density, series_part) in main_baseband.items():
-        contributions[f"main_{name}"] = (density * abs(1 + series_part * (cancelled - 1))) ** 2
+        contributions[f"main_{name}"] = (density * abs(1 + series_part * (baseband - 1))) ** 2
     cross = aux_transconductance * source_resistance * cross_transimpedance / main_transimpedance
     contributions["main_quadrature"] = sum((density * abs(series_part * cross)) ** 2
                                            for density, series_part in main_baseband.values())
@@ -245,7 +271,7 @@ def noise_factor(*, temperature, source_resistance, main_resistance, switch_resi
         contributions[name] = density ** 2
     factor = sum(contributions.values()) / reference
     shares = {name: value / reference for name, value in contributions.items()}
-    return factor, abs(signal), abs(cancelled), shares
+    return factor, abs(signal), abs(baseband), shares
 
 
 def noise_groups(text, tolerance=0.01, split=()):

@@ -28,14 +28,15 @@ def transconductor():
     its input-referred noise and its output resistance.
 
     The output sits on 225 ohm to VCM for the bias loop, as the auxiliary
-    TIAs hold it in the receiver, and on 1 nF that shorts it at RF.
+    TIAs hold it in the receiver, and on 1 uF that shorts it at RF. The 225
+    ohm is noiseless, so the noise is the transconductor's own.
     """
     body = common("\n".join([
         "vrf drive 0 dc 0 ac 1",
         "cdrive drive rf 1u",
         "rdrive rf vt 1meg noisy=0",
         "xgm rf gm_out vcm ib_gm vdd 0 gm_classab",
-        "rload gm_out vt 225",
+        "rload gm_out vt 225 noisy=0",
         "rsense gm_out sense 1 noisy=0",
         "cshort sense 0 1u",
         "iout 0 gm_out dc 0 ac 0",
@@ -78,8 +79,7 @@ def switches():
         "+ test_en test_pol vcm ib_gm ib_inj vdd 0 rf_core",
         "rgip gip vt 30",
         "rgin gin vt 30",
-        "cload_aip aip 0 100p",
-        "rload_aip aip vt 1k",
+        "rload_aip aip vt 1meg noisy=0",
         "imain 0 xip dc 0 ac 1",
         "iaux 0 aip dc 0 ac 0",
         ".control",
@@ -242,6 +242,94 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance, phase):
             measure.noise_groups(disabled, split=split)[0])
 
 
+# TRANSISTOR CANCELLATION
+# Two series sources in the main I path, read at the summer's output on
+# transistors: an ideal floating current across each Rt at the IF (the
+# baseband sources' kind, as the test current is) and a voltage between the
+# RF node and the main quad at LO + 2 IF (the switch noise's kind). Each state
+# settles, then is read over one IF cycle, which holds two cycles of the
+# other tone.
+CANCELLATION_SETTLE = 0.4e-6
+CANCELLATION_WINDOW = 1e-6
+BASEBAND_TEST_CURRENT = 250e-6
+RF_TEST_VOLTAGE = 1e-3
+RF_TEST_OFFSET = 2 * IF
+
+
+def with_series_sources(name):
+    """Copies of the RF core and the receiver with the two series sources."""
+    folder = spice.environment()[2]
+    core = (spice.ROOT / "netlist" / "rf_core.spice").read_text()
+    main_quad = "xmain rf xip xqp xin xqn"
+    if core.count(main_quad) != 1:
+        raise spice.SimulationError("rf_core has no single main quad on rf")
+    rf = receiver.LO_FREQUENCY + RF_TEST_OFFSET
+    core = core.replace(main_quad, f"vseries_rf rf rf_main sin(0 {RF_TEST_VOLTAGE:g} {rf:.8e})\n"
+                                   "xmain rf_main xip xqp xin xqn")
+    top = (spice.ROOT / "netlist" / "ftnc_rx.spice").read_text()
+    marker = ".ends ftnc_rx"
+    if top.count(marker) != 1:
+        raise spice.SimulationError("ftnc_rx level has no single .ends ftnc_rx")
+    wave = f"sin(0 {BASEBAND_TEST_CURRENT:g} {IF:.6e})"
+    top = top.replace(marker, f"iseries_p xip gip {wave}\niseries_n gin xin {wave}\n{marker}")
+    paths = {"rf_core": folder / f"{name}_rf_core.spice", "ftnc_rx": folder / f"{name}_ftnc_rx.spice"}
+    paths["rf_core"].write_text(core)
+    paths["ftnc_rx"].write_text(top)
+    return paths
+
+
+def stepped_pin(name, values, length):
+    """A logic pin that takes one value a state, with the frame's edges."""
+    vdd = spice.corner_vdd()
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [(index * length, values[index - 1]),
+                       (index * length + receiver.EDGE, values[index])]
+    return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6e} {vdd * value:g}" for time, value in points) + ")"
+
+
+def measured_cancellation(code, phases, name="cancellation"):
+    """Cancellation of each series source at the code, for each phase code, as
+    {phase: (baseband, rf)} complex ratios to the auxiliary path disabled."""
+    length = CANCELLATION_SETTLE + CANCELLATION_WINDOW
+    states = [None] + list(phases)
+    fixed = [line for line in receiver.static_controls(code, 0, 1, 0).splitlines()
+             if not line.startswith(("vphase", "vaux_en"))]
+    pins = [stepped_pin("aux_en", [0 if state is None else 1 for state in states], length)]
+    for bit, pin in ((1, "phase1"), (0, "phase0")):
+        pins.append(stepped_pin(pin, [0 if state is None else (state >> bit) & 1 for state in states], length))
+    body = "\n".join([
+        receiver.supply(),
+        ".include " + str(spice.ROOT / "benches" / "frame.inc"),
+        *fixed, *pins,
+        "vtest_pol test_pol 0 0",
+        "vant ant_s 0 0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save v(out_ip) v(out_in)",
+        receiver.transient(len(states) * length),
+        "let out_i = v(out_ip) - v(out_in)",
+        f"wrdata {name}.txt out_i",
+        ".endc",
+    ])
+    spice.run(name, spice.deck(f"{name} of series sources", body, replace=with_series_sources(name)))
+    columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
+    readings = []
+    for index in range(len(states)):
+        start = index * length + CANCELLATION_SETTLE
+        readings.append(tuple(measure.harmonic(columns["time"], columns["out_i"], frequency,
+                                               start, start + CANCELLATION_WINDOW)
+                              for frequency in (IF, RF_TEST_OFFSET)))
+    (baseband_off, rf_off), results = readings[0], {}
+    for state, (baseband, rf) in zip(states[1:], readings[1:]):
+        results[state] = (complex(baseband / baseband_off), complex(rf / rf_off))
+    return results, abs(baseband_off), abs(rf_off)
+
+
 def complex_value(values, name):
     return complex(values[f"{name}_real"], values[f"{name}_imag"])
 
@@ -310,18 +398,25 @@ def main():
                     gm_input_noise=gm_noise)
     main_parts, others = main_sources(enabled, shares)
 
-    # every phase code at the trimmed weight
+    # every phase code at the trimmed weight, with the cancellation of each
+    # kind of series source measured on transistors
+    measured, baseband_off, rf_off = measured_cancellation(code, range(4))
+    spice.emit("series_baseband_disabled_mv", 1e3 * baseband_off)
+    spice.emit("series_rf_disabled_mv", 1e3 * rf_off)
     factors = {}
     for code_phase in range(4):
         own, cross = rotated(values, code_phase, rotation)
-        ratio = -delivered * SOURCE_RESISTANCE * own / main_transimpedance
-        factors[code_phase] = measure.noise_factor(aux_transimpedance=own, cross_transimpedance=cross,
-                                                   main_baseband=main_parts, uncancelled=others,
-                                                   **settings)
-        cancellation = max(factors[code_phase][2], 1e-6)
-        spice.emit(f"cancellation_phase{code_phase}_db", 20 * math.log10(cancellation), 4)
-        spice.emit(f"path_ratio_phase{code_phase}", abs(ratio), 4)
-        spice.emit(f"path_phase_phase{code_phase}_deg", math.degrees(cmath.phase(ratio)), 4)
+        baseband, rf = measured[code_phase]
+        model = measure.noise_factor(aux_transimpedance=own, cross_transimpedance=cross,
+                                     main_baseband=main_parts, uncancelled=others, **settings)
+        factors[code_phase] = measure.noise_factor(
+            aux_transimpedance=own, cross_transimpedance=cross, main_baseband=main_parts,
+            uncancelled=others, baseband_cancellation=baseband, switch_cancellation=rf, **settings)
+        spice.emit(f"cancellation_phase{code_phase}_db", 20 * math.log10(max(abs(baseband), 1e-6)), 4)
+        spice.emit(f"cancellation_phase{code_phase}_deg", math.degrees(cmath.phase(1 - baseband)), 4)
+        spice.emit(f"cancellation_rf_phase{code_phase}_db", 20 * math.log10(max(abs(rf), 1e-6)), 4)
+        spice.emit(f"cancellation_rf_phase{code_phase}_deg", math.degrees(cmath.phase(1 - rf)), 4)
+        spice.emit(f"model_cancellation_phase{code_phase}_db", 20 * math.log10(max(model[2], 1e-6)), 4)
         spice.emit(f"nf_phase{code_phase}_db", 10 * math.log10(factors[code_phase][0]), 4)
 
     factor, gain, cancellation, contributions = factors[phase]

@@ -17,11 +17,13 @@ TOP_CODE = 63
 # Two levels (one flip) remove no drift, which is under 1 % of the large
 # responses there once the levels settle.
 TRIM_LEVELS = 2
-# Transient accuracy of every receiver bench. reltol = 2e-3 with a 100 ps
-# step limit gave the same two-point code at tt as the defaults with 50 ps,
-# in 43 % of the CPU time (design notes, Benches). A corner parameter reltol
-# sets another, for the convergence record.
-RELTOL = float(os.environ.get("SIGNOFF_RELTOL", "2e-3"))
+# Transient accuracy of every receiver bench. Gear integration at reltol 1e-3
+# with a 100 ps step limit came within 1.4 mV of a reltol 1e-4 run on every
+# test level at tt, where trapezoidal integration at reltol 2e-3 was 21 mV
+# off (design notes, Benches). Corner parameters reltol and trap set the
+# reference run of the convergence record.
+RELTOL = float(os.environ.get("SIGNOFF_RELTOL", "1e-3"))
+METHOD = "trap" if os.environ.get("SIGNOFF_TRAP") else "gear"
 STEP_LIMIT = 100e-12
 
 
@@ -49,7 +51,7 @@ def supply():
 def transient(stop, step=STEP_LIMIT):
     """The control lines of a receiver transient: its accuracy and the run."""
     # a little past the last window, which must not be cut by rounding
-    return f"option reltol={RELTOL:g}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
+    return f"option reltol={RELTOL:g} method={METHOD}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
 
 
 # TEST-RESPONSE SCHEDULES

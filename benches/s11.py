@@ -23,6 +23,7 @@ def reflections(columns):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    spice.check_deck_log(folder / "run.log")
     columns = spice.read_columns(folder / "s11.txt", ["v(ant_s)", "v(ant)"])
     figures = reflections(columns)
     for label, (impedance, s11) in figures.items():

@@ -18,6 +18,10 @@ FAILURES = (
     re.compile(r"Timestep too small", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
+    # an operating point that neither Newton nor gmin stepping found is no
+    # operating point, and the transient that stands in for it can leave a
+    # latch or an oscillating loop anywhere
+    re.compile(r"Transient op started", re.I),
 )
 
 
@@ -79,6 +83,14 @@ def check_log(text):
         for pattern in FAILURES:
             if pattern.search(line):
                 raise SimulationError(line.strip())
+
+
+def check_deck_log(path):
+    """Fail a plain deck's run from its log, for a bench's post script."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing log {path}")
+    check_log(path.read_text())
 
 
 def run(name, text, expect=(), workdir=None):

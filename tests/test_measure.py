@@ -54,6 +54,30 @@ class Phasor(unittest.TestCase):
             measure.phasor(time, numpy.ones(5), 1e6, 0, 1e-6)
 
 
+class Harmonic(unittest.TestCase):
+    def test_two_tones_and_dc_in_one_cycle(self):
+        time = uneven_time(1e-6, 40000)
+        values = (0.2 + 0.3 * numpy.cos(2 * math.pi * 1e6 * time + 0.4)
+                  - 0.05 * numpy.sin(2 * math.pi * 2e6 * time))
+        first = measure.harmonic(time, values, 1e6, 0, 1e-6)
+        second = measure.harmonic(time, values, 2e6, 0, 1e-6)
+        self.assertAlmostEqual(abs(first), 0.3, delta=0.3e-3)
+        self.assertAlmostEqual(numpy.angle(first), 0.4, delta=2e-3)
+        self.assertAlmostEqual(abs(second), 0.05, delta=0.05e-3)
+        self.assertAlmostEqual(numpy.angle(second), math.pi / 2, delta=2e-3)
+
+    def test_garbled(self):
+        time = uneven_time(2e-6, 1000)
+        with self.assertRaises(MeasurementError):
+            measure.harmonic(time, numpy.ones_like(time), 1.5e6, 0, 1e-6)
+        with self.assertRaises(MeasurementError):
+            measure.harmonic(time, numpy.ones_like(time), 1e6, 0, 3e-6)
+        values = numpy.ones_like(time)
+        values[3] = math.inf
+        with self.assertRaises(MeasurementError):
+            measure.harmonic(time, values, 1e6, 0, 1e-6)
+
+
 class Reflection(unittest.TestCase):
     def test_known_loads(self):
         impedance, s11 = measure.reflection(1.0, 1 / 100)
@@ -226,6 +250,22 @@ class NoiseFactor(unittest.TestCase):
         reference = gain ** 2 * 4 * measure.BOLTZMANN * 300.0 * 50.0
         self.assertAlmostEqual(shares["main_quadrature"] * reference, (3e-8 * 2 / 3 * 0.5) ** 2,
                                delta=1e-20)
+
+    def test_measured_cancellation_replaces_the_model(self):
+        # a series share of one keeps |C| of its output, the switch |C| of its own
+        four_kt = 4 * measure.BOLTZMANN * 300.0
+        settings = dict(self.base)
+        settings["aux_transimpedance"] = 2000.0 / (0.05 * 50.0)
+        settings["main_baseband"] = {"rt": (1e-7, 1.0)}
+        _, gain, cancellation, shares = measure.noise_factor(
+            baseband_cancellation=0.1j, switch_cancellation=-0.2, **settings)
+        self.assertAlmostEqual(cancellation, 0.1)
+        reference = gain ** 2 * four_kt * 50.0
+        self.assertAlmostEqual(shares["main_rt"] * reference, (0.1 * 1e-7) ** 2, delta=1e-24)
+        switch = math.pi ** 2 / 8 * (0.2 * 2 * math.sin(math.pi / 4) / math.pi * 2000 / 100) ** 2
+        self.assertAlmostEqual(shares["switch"] * reference, switch * four_kt * 50.0, delta=1e-26)
+        with self.assertRaises(MeasurementError):
+            measure.noise_factor(baseband_cancellation=complex(math.nan, 0), **settings)
 
     def test_wrong_sign_of_weight_adds_noise(self):
         settings = dict(self.base)

@@ -23,10 +23,24 @@ class Parse(unittest.TestCase):
         for line in (" meas tran tx when v(a)=2 rise=1 failed!",
                      "Error: measure  tx  when(WHEN) : out of interval",
                      "Warning from checkvalid: vector tx is not available or has zero length.",
-                     "doAnalyses: TRAN:  Timestep too small; time = 1e-9"):
+                     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                     "Note: Transient op started"):
             with self.assertRaises(SimulationError, msg=line):
                 spice.check_log("fine\n" + line + "\n")
         spice.check_log("Note: Simulation executed from .control section\n")
+
+
+class DeckLog(unittest.TestCase):
+    def test_missing_and_failed_logs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SimulationError):
+                spice.check_deck_log(Path(folder) / "run.log")
+            log = Path(folder) / "run.log"
+            log.write_text("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
+            with self.assertRaises(SimulationError):
+                spice.check_deck_log(log)
+            log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+            spice.check_deck_log(log)
 
 
 class Environment(unittest.TestCase):
