@@ -48,10 +48,13 @@ def supply():
     return "vsupply vdd 0 {vdd}\niref vdd ibias 20u"
 
 
-def transient(stop, step=STEP_LIMIT):
+def transient(stop, step=STEP_LIMIT, trtol=None):
     """The control lines of a receiver transient: its accuracy and the run."""
+    options = f"option reltol={RELTOL:g} method={METHOD}"
+    if trtol is not None and METHOD == "gear":
+        options += f" trtol={trtol:g}"
     # a little past the last window, which must not be cut by rounding
-    return f"option reltol={RELTOL:g} method={METHOD}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
+    return f"{options}\ntran {step / 10:.3e} {stop + 1e-9:.9e} 0 {step:.3e}"
 
 
 # TEST-RESPONSE SCHEDULES
@@ -95,7 +98,7 @@ def schedule_controls(slots):
     return "\n".join(lines)
 
 
-def test_transient(name, slots, phase=0, replace=None):
+def test_transient(name, slots, phase=0, replace=None, trtol=None):
     """One transient through a schedule of slots, with the test current on.
     Returns the columns time and out_i."""
     fixed = [line for line in static_controls(0, phase, 1, 1).splitlines()
@@ -112,7 +115,7 @@ def test_transient(name, slots, phase=0, replace=None):
         "set wr_vecnames",
         "option numdgt=9",
         "save v(out_ip) v(out_in)",
-        transient(len(slots) * LEVEL),
+        transient(len(slots) * LEVEL, trtol=trtol),
         "let out_i = v(out_ip) - v(out_in)",
         f"wrdata {name}.txt out_i",
         ".endc",

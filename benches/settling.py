@@ -10,11 +10,15 @@ SCHEDULE = ((0, 0), (0, 1), (0, 0), (0, 1),
             (63, 1), (63, 0), (63, 1), (63, 0),
             (16, 0), (16, 1), (16, 0), (16, 1))
 JUDGED_FROM = 2
+# One percent of a step is under a millivolt. The benches' own setting reads
+# the levels within 1.4 mV of a reltol 1e-4 run, so this bench also sets
+# trtol = 1, which came within 0.5 mV at tt (design notes, Benches).
+TRTOL = 1
 
 
 def main():
     slots = [receiver.Slot(code, polarity) for code, polarity in SCHEDULE]
-    columns = receiver.test_transient("settling", slots)
+    columns = receiver.test_transient("settling", slots, trtol=TRTOL)
     windows = receiver.slot_windows(slots)
     levels = [(*window, (slot.code, slot.polarity))
               for window, slot in zip(windows[JUDGED_FROM - 1:], slots[JUDGED_FROM - 1:])]

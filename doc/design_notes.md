@@ -1,61 +1,100 @@
 # Design notes
 
-Each note is a failure that a simulation showed on the way, with its cause and the fix that the design now carries. Figures are from the schematic.
+Each note is a failure that a simulation showed on the way, with its cause and its fix. Figures are from the schematic. Notes under "First cut" describe circuits that the low-noise baseband replaced, and are kept for their lessons.
 
-## Bias and transconductor
+## Transconductor and bias
 
-- The transconductor output sat at 0.67 V at tt and 0.85 V at ff_hot, with the bias loop at the end of its range. The pfet replica runs at about 0.9 V Vsd against 1.2 V for the main pfet, so at L = 0.15 um the mirror ratio came out near 1:30 instead of 1:20, and the fixed 75 % share of the pfet current was too large. We cut the fixed share (MNF W = 1.5 um) and widened the share that the loop controls (MNC W = 10 um, L = 1 um).
-- The loop amplifier gave 9 mV of offset in a mismatch sample. A pair of W = 2 um, L = 4 um brings it to 5.3 mV for one degree less phase margin.
+- The first transconductor gave 45.5 mS at tt and 38.3 mS at ff_hot. Its 2.65 mA ran through W = 160 um (16.5 uA/um), so gm/Id was 11.5 for the nfet and 7.9 for the pfet, and a fixed current from ibias let gm fall with mobility when hot. We widened both devices (MN nfet_01v8_lvt 420 um, MP pfet_01v8 480 um, both L = 0.15 um, 5 um fingers), which brings the combined gm/Id to about 22 /V.
+- Flicker noise of the first cut's nfet_01v8 made up 0.45 of its excess noise factor of 1.96 at 434 MHz, and the noise bench's noisy 225 ohm load another 0.1. The kit's nfet_01v8 at L = 0.15 um gives flicker noise at 434 MHz of 0.3 to 0.5 times its channel noise at 5 to 10 uA/um, while nfet_01v8_lvt gives none. Longer channels did not help, since gamma rose from 1.3 at L = 0.15 um to 1.9 at 0.25 um. The excess factor is now 1.56 at tt (gm_block bench), and the 225 ohm load of both benches is noiseless.
+- A constant-gm reference alone overcorrected: with all of the nfet current from it, gm read 78 mS at tt, 64 mS at ss_cold and 89 mS at ff_hot (5.1 mA). Its res_high_po is 10 % high at ss_cold and 11 % low at ff_hot, and the pfet's gm follows the current. MNR now takes half of its current from the constant-gm core (MPC) and half from ib_gm (MPF), and gm holds within 3 % over the three corners.
+- With the nfet current from the reference, the fixed share of the pfet replica current (MNF) left the output loop at the end of its range at ff_hot (gm_out 0.85 V against VCM 0.56 V). MPR runs at about 0.8 V Vsd against 1.3 V for MP at ff_hot, so at L = 0.15 um the replica ratio drifts with corner. MNF now carries about a tenth of the MPR current and MNC the rest.
+- RP of 40 kohm with the 15 pF CP put a pole at 265 kHz, at the loop crossover, and left 21 to 36 deg of margin. RP is now 0.76 kohm, whose noise at RF is divided by the 24 ohm of CP and adds under 0.5 % to the input noise.
+- With CC from ctrl to ground, ctrl slewed at 0.1 V/us after a 2 us supply ramp and the output took 8 us to settle at ss_cold. CC now returns to nref, which rises with the bias. In the powerup deck gm_out is within 5 mV of VCM 3.9 us after the start of the 2 us ramp.
+- The loop amplifier's offset reached 11 mV in eight mismatch samples with a 2 um x 4 um pair (5.3 mV in the first cut, whose output stage was smaller). The pair and mirror are now 8 um x 8 um, and gm_out lies within -2.6 and +1.3 mV of VCM over ten samples (gm_block bench).
+- The coupling capacitors were 2.5 and 3.8 pF, so the gate divider cost 5 % of gm. CN and CP are now 15 pF each.
 
-## Injector
+## Switches
 
-- The sink came out 46 % stronger than the source. The sink's reference mirror bypassed the always-on copy of the enable switch, which drops 40 mV. Both reference mirrors now sit behind one copy of double width, at L = 1 um, and the source-sink difference fell from 60 to 30 uA at tt.
-- The difference that remains (8 to 47 uA over corners and two mismatch samples) is harmless because the polarity exchanges source and sink between g and x on the same side. It is a constant common-mode current into the main TIA, which moves by less than 0.4 uA when test_pol flips, so the CDS removes it.
+- The noise bench read the auxiliary switch from the whole test current, part of which flowed into its own 1 kohm and 100 pF load. Measured with the current into the switch alone, the first cut's five unit quads gave 4.2 ohm at tt and 6.9 ohm at ss_cold, over the 6 ohm budget. The auxiliary quad is now a cell of its own (mixer_quad_aux, 540 um a switch), 3.1 ohm at tt and 5.1 ohm at ss_cold, and the noise bench loads the node with 1 Mohm only.
+- The main switch read 34.5 ohm at ss_cold, because VCM rises to 0.646 V there. It is now 84 um (20.2 ohm at tt, 32.8 ohm at ss_cold).
 
-## OTA, TIAs and summer
+## Start of the LO
 
-- A plain lvt pair with a common-source second stage gave 35 dB into 1 kohm, because gm/gds of pfet_01v8_lvt is about 20 at L = 0.5 um. The first stage is now a folded cascode.
-- The main TIA latched at its top rail at ss_cold through positive common-mode feedback once the input pair turned off. Two tail-dump transistors with their gates at 0.45 VDD now catch the pair before it turns off.
-- The output common mode was 35 to 60 mV off, because the CMFB carried every mirror error. A 1/10 replica now supplies 80 % of the fold current and the resistive sense only 20 %, with identical mirror fingers. A replica with different finger widths was 10 % off.
-- The cascoded replica diode could start dead. Its currents are now injected at the top of the cascode.
-- The auxiliary TIA's common-mode margin was 44 deg with 30 % CMFB authority. At 20 % it is 57 deg.
-- The auxiliary TIA's differential margin was 52 deg, because 1.1 nF per side puts the crossover close to the zero of Cf. A 5 ohm resistor between the input capacitors and the OTA adds a zero near 30 MHz and gives 68 deg.
-- The summer's differential margin was 45 to 48 deg at ss_cold, because Csf takes the high-frequency feedback factor to one. 330 ohm in series with Csf holds it below one.
+- The auxiliary test response grew by about 4 % over 1.5 us after the LO started. The RF node's DC falls by 4.6 mV at once and 10 mV within 1 us when the LO starts, because it then sits on the average of all four x nodes, which differ by the test current's drop across Rt. The coupling capacitors pass the step to both gates, and the first cut's 250 ns gate-bias time constant held gm low for about a microsecond. RN is now 3 kohm (46 ns with CN) and RP 0.76 kohm (12 ns), and the auxiliary response is flat within 1 % from the first level.
 
-## Comparator and CDS
+## OTAs
 
-- An lvt input pair of 8 x 0.5 um had about 13 mV offset sigma, because pfet_01v8_lvt matches about twice as badly as pfet_01v8. The pair is now 48 um2.
-- A pfet_01v8 pair matched better but made no decision within 20 ns at ss_cold, because at a 0.6 V input common mode it has no overdrive. The pair is lvt again.
-- With a strong tail the offset sigma stayed near 7 mV. The small reset transistors were still on while the tail turned on, so their mismatch decided which side was released first. The tail gate is now delayed by two inverters and the resets are 1 x 0.5 um, which gives 2.5 mV sigma.
+We budgeted each OTA from its noise target and its 20 MHz output current before sizing. A pfet_01v8_lvt pair at VCM reaches a gm/Id of only 16 to 17 in the kit, so the main pair needs 1.52 mA for 1.5 nV/sqrt(Hz). The output stages are class A, so each carries the peak current it must source.
 
-## Calibration loop
+| OTA | Noise target | Pair | Output stage, each side | Reason for the output current |
+|---|---|---|---|---|
+| ota_main | 1.5 nV/sqrt(Hz) | 1.52 mA | 0.5 mA | 0.3 V a side at the blocker into Rf, Cf and the summer |
+| ota_aux | 3 nV/sqrt(Hz) | 0.51 mA | 1.1 mA | 0.44 of the 1.7 mA blocker peak is 0.75 mA, and 1.5 times that is 1.12 mA at ff_hot |
+| ota_summer | 2 nV/sqrt(Hz) | 0.81 mA | 0.45 mA | 0.1 V a side at the blocker into Csf and Rsf |
 
-- The first self-calibration at tt to finish (selfcal bench of 20 December) ended with done high at 8.96 us and code 0. The test response at out_i rises with the code (test_pol high minus low: -190.7 mV at code 0, +126.3 mV at code 63), while the controller, like the behavioural plant of its loop test, clears a bit when the response at high polarity lies below the low level, which it takes as a code above the null. Every trial was cleared. The CDS sampler now takes out_in on its positive input and out_ip on its negative one, which gives the controller the sense that its loop test checks.
+- A pair with its drains straight on degenerated loads gave 54 dB, because pfet_01v8_lvt at L = 0.5 um has a gm/gds near 8. A pfet cascode on the pair raised the gain above 70 dB at tt. It had room only once the pair's body went to vdd, which raises its Vsg by about 0.15 V.
+- nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.35 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
+- With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test).
+- A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
+- The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
 
-- At ff_hot the loop ends far from the two-point trim's code 51: code 54 (-21.4 dB) with a pulse clock in the clean-clone run, and code 60 (-19.6 dB, over the limit) with the tanh clock (selfcal bench of 20 December). At ff_hot the test response at code 63 is only 40 mV (126 mV at tt), so a code step moves it by about 3.5 mV, and the decisions of the lower bits lie within the error that the clock's phase alone changes. The row self_calibration is open at ff_hot; the cause is not traced to the sampler, the comparator or the settling of the levels.
+## TIAs and summer
+
+- With the switches open, g carries only Cg and the main TIA's loop had 47 deg at tt. A gain-bandwidth of 237 MHz and 26 ohm between g and the OTA input, which adds a zero near 34 MHz, give 64 deg at tt and 55.7 deg at ff_hot (loops bench).
+- The main TIA's input sees about 380 ohm beside Cg, the auxiliary TIA's about 1 kohm beside Ca, and that difference alone put the paths 3 deg apart at 1 MHz. 26 ohm between Ca and the auxiliary OTA makes up their first-order terms, and with Rf Cf equal in both TIAs the paths are within 0.3 deg at 1 MHz at every corner (baseband bench).
+- With Csf 34.6 pF the test levels settled to 1 % in 305 ns at ss_cold (block test). Csf is 29 pF, a pole at 5.5 MHz at tt.
+
+## Weight DAC and injector
+
+- The weight DAC's switches are driven straight from the code pins, with one aux_en switch in each side's common path, so the cell has 24 MOSFETs against 79. Every switch is built of 2 um fingers, one a unit, so its on-resistance scales with its branch. The effective base and divisor are about 33.2 and 54.3 instead of 32 and 52 (weight_dac bench at tt), and one step stays between 1.0 % and 2.5 % of the weight.
+- The weight_dac bench first read a weight spread of 0.39 to 1.71 at code 8 over ten mismatch samples, because one step carried the summer's own offset. Every figure is now the difference of two steps of opposite sign.
+- The test current is 12.5 times the 20 uA reference (250 uA), with every source and sink finger matching its reference finger.
+
+## Calibration
+
+- The settling bench judges each level against a later copy of the same state, so every state of its schedule appears twice.
+- At ff_hot the first cut's loop ended at code 60 (-19.6 dB), with the null near codes 51 to 54, and its levels never settled (first cut's selfcal bench). The weight is now (32 + code)/52, and the two paths' dynamics match.
+- The first self-calibration at tt ended at code 0, because the comparator path had the controller's opposite sense. The CDS sampler takes out_in on its positive input.
+
+## Noise estimate
+
+- The first estimate cancelled the main TIA's whole output noise, Rf and the share of its OTA noise that flows into Cg included. It now cancels each source only in the share of it that the mixer carries to the RF node, from AC runs of that source and of a series source.
+- The baseband model's ratio of the two paths missed the transistors' by about 40 %. At the trimmed code 37 at tt the model gave -7.1 dB of cancellation at 1 MHz, while a transient with an ideal 1 MHz series current across Rt gave -26 to -27 dB at the same code (noise bench and a reltol 1e-4 run). The model takes a baseband series source to reach the auxiliary path as an RF one does, and on transistors the two kinds null at weights about 20 % apart. The estimate now reads its gain and both cancellations from one transistor transient at the code.
+- An RF series source (the switch noise) cancels only 8.5 dB at phase code 0, because the RF node's 1.7 pF turns the auxiliary path by about 19 deg against 50 ohm. Phase code 3 turns it back to 3.6 deg and 13.8 dB (noise bench at tt).
 
 ## Blocker
 
-- The blocker bench read a drop of 0.74 dB at tt in the sign-off run of 20 December (reltol 2e-3, a 100 ps limit, 0.4 us of settling before a 1 us window), against 1.10 dB in the run of 19 December (default tolerances, a 50 ps limit, 0.6 us of settling). The row is met only in the faster setting, 0.26 dB inside its limit, and the difference between the two runs is not traced.
-- The blocker raises the 2 MHz output instead of lowering it at ss_cold (by 1.4 dB above the LO and 1.3 dB below) and at ff_hot (by 6.4 dB above the LO). The row reads the worse side, and its cause is not traced. The transconductor output swings 98 to 104 mV at ss_cold, against the plan's 60 mV (47 to 49 mV at tt, 27 to 28 mV at ff_hot).
-
-## Noise
-
-- The noise estimate reads about 19 dB at tt, against the specification's 5 dB, with the mixer-first estimate at about 24 dB. The baseband .noise shows the cause: the folded-cascode sinks of the OTA (XM3, XM4, W = 60 um, L = 1 um) give more output noise than the input pair, half of it flicker at 1 MHz. The auxiliary TIA adds to it, because its input capacitors (0.5 nF differential and 100 pF to ground per side) lower the impedance at its input to about 150 ohm at 1 MHz, which raises the OTA's noise gain to about 7. Both are open. The OTA needs sinks with far less transconductance (longer, degenerated), and the auxiliary OTA an input noise near 1 nV/sqrt(Hz).
+- At block level the new transconductor's gm expands under a -10 dBm blocker 20 MHz away: the 2 MHz tone rises by 0.7 dB at tt and 2.2 dB at ss_cold, against 0.1 and 0.7 dB for the first cut (reltol 1e-4 runs of the transconductor with its quad and stand-ins for both TIAs). The wider devices run at 7 to 9 uA/um, in moderate inversion, where a class-AB stage's gain grows with a large signal. At reltol 1e-3 the same decks read anything from +4.7 to -19 dB.
 
 ## Benches
 
-- The first trim deck left the antenna port floating. ngspice warned of a singular matrix at node ant, the RF node saw no 50 ohm, and the test response grew with the weight instead of nulling. Every test-response deck now drives the antenna port, and the runner fails a run on a singular-matrix warning.
-- With trtol = 20 and a 200 ps step limit the conversion gain at code 39 read 26.9 dB, against 29.7 dB with the defaults and a 100 ps limit, and 30.04 dB with 50 ps and 25 ps. Every receiver transient then used the default tolerances and a 50 ps step limit.
-- LO pulses made eight breakpoints in every LO cycle, and the simulator restarted with small steps at each. The bench LO is a tanh-shaped 25 % pulse with about 50 ps edges, which has no breakpoints and needs about half the time points.
-- With the LO phases placed so that two of them stood at half swing at t = 0, the operating point left the transconductor output at 0.36 V. Its bias loop took about 3 us to bring it back to 0.61 V, and the test response drifted through the first levels of every transient (the residual at the trimmed code read -17 dB at tt). lo0 is now centred on t = 0, so the operating point sees the static LO state, and the output starts within 20 mV of its final value.
-- The noise bench first returned its terminations to VCM, which is a 30 kohm node. Its AC voltage made the transconductance read 16 mS instead of 45 mS. The bench terminations now return to a buffered copy of VCM, and the AC shorts to ground.
-- The sign-off run of the first cut did not finish within CI's two hours. The receiver has about 490 MOSFETs, each with the kit's body-resistor network (2889 circuit equations), and a transient took about 4 ms an iteration and 100,000 iterations a microsecond at the 50 ps limit; the benches simulated about 33 us a corner and 7.1 us a mismatch sample, and the selfcal run at tt had not finished after 52 minutes. Three fixes, each checked at tt on the two-point trim (trim decks of 19 and 20 December, codes 0 and 63 in one transient):
-  - The time step is set by the truncation error, not by the step limit: 100 ps instead of 50 ps saved only 21 % of the iterations, and 200 ps none. reltol = 2e-3 halved them, and with a 100 ps limit it gave the same code (37) and responses within 4 % of the defaults at 50 ps (-193.1 and 138.6 mV against -193.3 and 132.8 mV), in 43 % of the CPU time. trtol = 14 moved the code to 40, a 200 ps limit to 39, and gear integration doubled the iterations. Every receiver transient now runs with reltol = 2e-3 and a 100 ps limit.
-  - ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device, even an adc_bridge on a DC node, and prints 'Reducing trtol to 1 for xspice 'A' devices'. The median step of the receiver fell from 44 ps to 8 ps. The selfcal deck sets xtrtol = 7, which gave 1502 time points in 80 ns against 1579 with no XSPICE device and 4088 without it.
-  - Each state of a test-response transient was one settling level and three read levels. The settling level is now read too: at tt it moved the responses at codes 0 and 63 by 1.2 % and 0.9 %, so the trim is 6 levels (1.77 us) instead of 8.
-  - Reading codes 0 and 63 over two levels each, with the code switched at 590 ns, gave code 40 and a residual of -25.8 dB at tt (residual bench of 20 December): the response at code 63 read 105.8 mV, against 126.3 mV with the switch at 885 ns and 131.6 mV with it at 1180 ns. The auxiliary path's response still grows for about a microsecond after the LO starts; its cause is not traced to a block yet. A state that holds the auxiliary response now comes late in a transient and takes three levels. The residual reads the disabled state first, over two levels (the main path alone, about 330 mV), and the code after it, so a residual transient is 5 levels.
-- With xtrtol = 7 the selfcal deck still took 61,000 iterations a simulated microsecond against 41,000 for a test-response deck, and selfcal runs of about an hour set the end of the sign-off run. The clock was a pulse source, with four breakpoints in every cycle. A tanh-shaped clock with about 50 ps edges, like the LO, cut the iterations by 21 % (0.6 us from reset at tt), and the calibration transient now stops at 9.1 us instead of 9.4 us, since done rises at about 8.95 us.
-- The powerup deck took 11 to 14 minutes a corner in the sign-off run, because its print step of 1 ns also limited the time step over 62 us. With a 5 ns limit it gave the same VCM (0.6463 V) and largest common-mode error (11.80 mV) at ss_cold in 2.4 minutes.
-- ngspice lower-cases the file name in the d_cosim model line, so a project path with capitals broke the controller. The benches copy the built controller beside the deck under a lower-case name.
-- ngspice's `compose ... values` misread values with a suffix such as 50m, so the calibration-loop bench prints the plant's measured null and offset instead of the set ones.
+- The first trim deck left the antenna port floating, so the RF node saw no 50 ohm. Every test-response deck now drives the antenna port, and a run fails on a singular-matrix warning.
+- Trapezoidal integration at reltol 2e-3, the first cut's setting, read the test levels of the low-noise receiver up to 21 mV from a reltol 1e-4 run at tt, in slow bumps that the baseband's own settling holds for 200 ns, and the ideal-source residual at -16.7 dB where the injector's read -34 dB. On the settling schedule at tt (3.54 us):
+
+| Setting | Largest level error | CPU minutes |
+|---|---|---|
+| trapezoidal, reltol 2e-3 | 21.4 mV | 2.6 |
+| trapezoidal, reltol 1e-3 | 9.0 mV | 5.1 |
+| trapezoidal, reltol 5e-4 | 6.8 mV | 6.7 |
+| gear, reltol 2e-3 | 5.6 mV | 5.9 |
+| trapezoidal, reltol 2e-3, trtol 1 | 1.8 mV | 8.7 |
+| gear, reltol 1e-3 | 1.4 mV | 9.2 |
+| gear, reltol 2e-3, trtol 1 | 0.4 mV | 15.4 |
+
+  Every receiver transient now runs with gear integration at reltol 1e-3 and a 100 ps step limit. The settling bench, which judges levels to 1 % (under a millivolt), also sets trtol = 1.
+- At the first cut's setting the transconductor's block decks under a blocker read from +4.7 to -19 dB for the same tone, so blocker runs need the same care.
+- The first cut's receiver found no operating point by Newton, gmin or source stepping at ss_cold, even with the comparator and the CDS sampler taken out, and fell back to a transient operating point in the s11 deck. The low-noise receiver converges by gmin stepping at ss_cold and ff_hot, and every run now fails on a transient operating point, plain decks through their post script.
+- ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The selfcal deck sets xtrtol = 7.
+- LO pulses made eight breakpoints in every LO cycle, and the clock four. The bench LO and clock are tanh-shaped pulses with about 50 ps edges, which have no breakpoints.
+- With two LO phases at half swing at t = 0 the operating point left the transconductor output at 0.36 V. lo0 is centred on t = 0, so the operating point sees the static LO state.
+- The noise bench first returned its terminations to VCM, a 30 kohm node, and read 16 mS instead of 45 mS. Its terminations return to a buffered copy of VCM.
+- `signoff sim` starts the ten mismatch samples of a row at once unless `--samples 0` is given, and two runs of one bench need their own `--out`.
+- ngspice lower-cases the file name in the d_cosim model line, so the benches copy the built controller beside the deck under a lower-case name.
+
+## First cut
+
+- A plain lvt pair with a common-source second stage gave 35 dB into 1 kohm, so the first OTA had a folded-cascode first stage. Its sinks (W = 60 um, L = 1 um) gave more output noise than the input pair, half of it flicker at 1 MHz, and only 200 uA of its 1.5 mA reached the pair. With the auxiliary TIA's 0.56 nF input capacitance making its noise gain about 7, the estimate read 18.9 dB at tt.
+- The first cut's main TIA latched at its top rail at ss_cold through positive common-mode feedback once the pair turned off. Tail-dump devices at 0.45 VDD catch the pair, in the new OTAs too.
+- The first injector's sink came out 46 % stronger than its source, because the sink's reference mirror bypassed the always-on copy of the enable switch. Both reference mirrors sit behind one copy now, and the polarity exchanges source and sink on the same side, so what remains is a constant current that the CDS removes.
+- An lvt comparator pair of 8 x 0.5 um had about 13 mV offset sigma. It is 48 um2. With a strong tail the offset stayed near 7 mV, because the reset transistors were still on while the tail turned on. The tail gate is delayed by two inverters and the resets are 1 x 0.5 um, which gives 2.5 mV sigma.
+- The first blocker runs read 0.74 dB at tt at reltol 2e-3 and 1.10 dB at the defaults, and a rise of 1.4 dB at ss_cold and 6.4 dB at ff_hot. None of the first cut's transient figures was converged (Benches above).
