@@ -191,7 +191,7 @@ def series_share(output, termination_current, series_output, series_current):
 def noise_factor(*, temperature, source_resistance, main_resistance, switch_resistance,
                  main_transimpedance, aux_transimpedance, aux_transconductance,
                  main_baseband, uncancelled, gm_input_noise, cross_transimpedance=0.0,
-                 baseband_cancellation=None, switch_cancellation=None, signal_gain=None):
+                 baseband_cancellation=None, switch_cancellation=None):
     """Estimated noise factor of the noise-cancelling receiver at one IF.
 
     Follows Murphy, sections 3.5.4 and 3.7, for a resistive RF node: the
@@ -218,9 +218,7 @@ def noise_factor(*, temperature, source_resistance, main_resistance, switch_resi
 
     baseband_cancellation and switch_cancellation, where given, are the
     complex cancellations measured on transistors for a series source at
-    baseband and at RF, in place of the ratio of the transimpedances, and
-    signal_gain the gain from the source EMF to the output measured there,
-    in place of the signal through the transimpedances.
+    baseband and at RF, in place of the ratio of the transimpedances.
     """
     values = dict(temperature=temperature, source_resistance=source_resistance,
                   main_resistance=main_resistance, switch_resistance=switch_resistance,
@@ -248,10 +246,6 @@ def noise_factor(*, temperature, source_resistance, main_resistance, switch_resi
     # signal from the source EMF, and a source in series with the main path
     signal = share * (main_transimpedance - aux_transconductance * main_resistance * aux_transimpedance)
     series = share * (main_transimpedance + aux_transconductance * source_resistance * aux_transimpedance)
-    if signal_gain is not None:
-        if not math.isfinite(signal_gain) or signal_gain <= 0:
-            raise MeasurementError(f"signal gain must be finite and positive, not {signal_gain}")
-        signal = signal_gain
     if abs(signal) == 0:
         raise MeasurementError("the paths cancel the signal")
     cancelled = series / (share * main_transimpedance)

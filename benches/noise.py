@@ -242,21 +242,20 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance, phase):
             measure.noise_groups(disabled, split=split)[0])
 
 
-# TRANSISTOR FIGURES
-# Three tones at once, read at the summer's output on transistors: the
-# antenna signal at LO + IF (the gain that the estimate refers to), an ideal
-# floating current across each main I Rt at 2 IF (a baseband series source,
-# the kind the test current and the main TIA's sources are) and a voltage
-# between the RF node and the main quad at LO + 3 IF (an RF series source,
-# the switch noise's kind). Each state settles and is then read over one IF
-# cycle, which holds whole cycles of all three.
+# TRANSISTOR CANCELLATION
+# Two series sources in the main I path, read at the summer's output on
+# transistors: an ideal floating current across each Rt at the IF (a
+# baseband series source, the kind the test current and the main TIA's
+# sources are) and a voltage between the RF node and the main quad at
+# LO + 2 IF (an RF series source, the switch noise's kind). Each state
+# settles and is then read over one IF cycle, which holds two cycles of the
+# other tone.
 CANCELLATION_SETTLE = 0.4e-6
 CANCELLATION_WINDOW = 1e-6
-SIGNAL_DBM = -50
 BASEBAND_TEST_CURRENT = 250e-6
-BASEBAND_TEST_FREQUENCY = 2 * IF
+BASEBAND_TEST_FREQUENCY = IF
 RF_TEST_VOLTAGE = 1e-3
-RF_TEST_OFFSET = 3 * IF
+RF_TEST_OFFSET = 2 * IF
 
 
 def with_series_sources(name):
@@ -293,10 +292,9 @@ def stepped_pin(name, values, length):
 
 
 def measured_cancellation(code, phases, name="cancellation"):
-    """Signal gain from the source EMF and cancellation of each series source
-    at the code, for each phase code. Returns {phase: (gain, baseband, rf)}
-    with the cancellations as complex ratios to the auxiliary path disabled,
-    and the disabled state's (gain, baseband, rf) magnitudes."""
+    """Cancellation of each series source at the code, for each phase code.
+    Returns {phase: (baseband, rf)} as complex ratios to the auxiliary path
+    disabled, and the disabled state's (baseband, rf) magnitudes."""
     length = CANCELLATION_SETTLE + CANCELLATION_WINDOW
     states = [None] + list(phases)
     fixed = [line for line in receiver.static_controls(code, 0, 1, 0).splitlines()
@@ -304,13 +302,12 @@ def measured_cancellation(code, phases, name="cancellation"):
     pins = [stepped_pin("aux_en", [0 if state is None else 1 for state in states], length)]
     for bit, pin in ((1, "phase1"), (0, "phase0")):
         pins.append(stepped_pin(pin, [0 if state is None else (state >> bit) & 1 for state in states], length))
-    emf = receiver.dbm_to_peak(SIGNAL_DBM)
     body = "\n".join([
         receiver.supply(),
         ".include " + str(spice.ROOT / "benches" / "frame.inc"),
         *fixed, *pins,
         "vtest_pol test_pol 0 0",
-        f"vant ant_s 0 sin(0 {emf:.6e} {receiver.LO_FREQUENCY + IF:.8e})",
+        "vant ant_s 0 0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -329,11 +326,11 @@ def measured_cancellation(code, phases, name="cancellation"):
         start = index * length + CANCELLATION_SETTLE
         readings.append([measure.harmonic(columns["time"], columns["out_i"], frequency,
                                           start, start + CANCELLATION_WINDOW)
-                         for frequency in (IF, BASEBAND_TEST_FREQUENCY, RF_TEST_OFFSET)])
-    (signal_off, baseband_off, rf_off), results = readings[0], {}
-    for state, (signal, baseband, rf) in zip(states[1:], readings[1:]):
-        results[state] = (abs(signal) / emf, complex(baseband / baseband_off), complex(rf / rf_off))
-    return results, (abs(signal_off) / emf, abs(baseband_off), abs(rf_off))
+                         for frequency in (BASEBAND_TEST_FREQUENCY, RF_TEST_OFFSET)])
+    (baseband_off, rf_off), results = readings[0], {}
+    for state, (baseband, rf) in zip(states[1:], readings[1:]):
+        results[state] = (complex(baseband / baseband_off), complex(rf / rf_off))
+    return results, (abs(baseband_off), abs(rf_off))
 
 
 def complex_value(values, name):
@@ -407,26 +404,23 @@ def main():
     # every phase code at the trimmed weight, with the cancellation of each
     # kind of series source measured on transistors
     measured, disabled_figures = measured_cancellation(code, range(4))
-    spice.emit("gain_disabled_db", 20 * math.log10(disabled_figures[0]))
-    spice.emit("series_baseband_disabled_mv", 1e3 * disabled_figures[1])
-    spice.emit("series_rf_disabled_mv", 1e3 * disabled_figures[2])
+    spice.emit("series_baseband_disabled_mv", 1e3 * disabled_figures[0])
+    spice.emit("series_rf_disabled_mv", 1e3 * disabled_figures[1])
     factors = {}
     for code_phase in range(4):
         own, cross = rotated(values, code_phase, rotation)
-        at_gain, at_baseband, at_rf = measured[code_phase]
+        at_baseband, at_rf = measured[code_phase]
         model = measure.noise_factor(aux_transimpedance=own, cross_transimpedance=cross,
                                      main_baseband=main_parts, uncancelled=others, **settings)
         factors[code_phase] = measure.noise_factor(
             aux_transimpedance=own, cross_transimpedance=cross, main_baseband=main_parts,
             uncancelled=others, baseband_cancellation=at_baseband, switch_cancellation=at_rf,
-            signal_gain=at_gain, **settings)
+            **settings)
         spice.emit(f"cancellation_phase{code_phase}_db", 20 * math.log10(max(abs(at_baseband), 1e-6)), 4)
         spice.emit(f"cancellation_phase{code_phase}_deg", math.degrees(cmath.phase(1 - at_baseband)), 4)
         spice.emit(f"cancellation_rf_phase{code_phase}_db", 20 * math.log10(max(abs(at_rf), 1e-6)), 4)
         spice.emit(f"cancellation_rf_phase{code_phase}_deg", math.degrees(cmath.phase(1 - at_rf)), 4)
         spice.emit(f"model_cancellation_phase{code_phase}_db", 20 * math.log10(max(model[2], 1e-6)), 4)
-        spice.emit(f"gain_phase{code_phase}_db", 20 * math.log10(at_gain), 4)
-        spice.emit(f"model_gain_phase{code_phase}_db", 20 * math.log10(model[1]), 4)
         spice.emit(f"nf_phase{code_phase}_db", 10 * math.log10(factors[code_phase][0]), 4)
 
     factor, gain, cancellation, contributions = factors[phase]
@@ -434,8 +428,7 @@ def main():
     others = {group: density for group, density in others.items()
               if group not in ("xtia_ai", "xtia_aq")}
     mixer_first, _, _, _ = measure.noise_factor(
-        aux_transimpedance=0.0, main_baseband=main_parts, uncancelled=others,
-        signal_gain=disabled_figures[0], **settings)
+        aux_transimpedance=0.0, main_baseband=main_parts, uncancelled=others, **settings)
     print("note: noise figure is an estimate from .noise of the baseband and the switch "
           "resistance through the four-phase noise-folding expression")
     # the gain from the source EMF, and from the pin as the gain bench takes it

@@ -267,19 +267,6 @@ class NoiseFactor(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             measure.noise_factor(baseband_cancellation=complex(math.nan, 0), **settings)
 
-    def test_measured_gain_sets_the_reference(self):
-        # half the gain: the antenna keeps its share and every other source
-        # counts four times as much
-        settings = dict(self.base)
-        settings["uncancelled"] = {"summer": 2e-8}
-        factor, gain, _, shares = measure.noise_factor(**settings)
-        halved, measured_gain, _, halved_shares = measure.noise_factor(signal_gain=gain / 2, **settings)
-        self.assertAlmostEqual(measured_gain, gain / 2)
-        self.assertAlmostEqual(halved_shares["antenna"], shares["antenna"])
-        self.assertAlmostEqual(halved_shares["summer"], 4 * shares["summer"])
-        with self.assertRaises(MeasurementError):
-            measure.noise_factor(signal_gain=-1.0, **settings)
-
     def test_wrong_sign_of_weight_adds_noise(self):
         settings = dict(self.base)
         settings["aux_transimpedance"] = -2000.0 / (0.05 * 50.0)
