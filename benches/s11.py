@@ -4,7 +4,7 @@ from pathlib import Path
 import measure
 import spice
 
-TONES = {"400": 400e6, "436": 435.92e6, "470": 470e6}
+TONES = {"400": 400e6, "436": 435.92e6, "440": 439.92e6, "470": 470e6}
 START = 0.4e-6
 STOP = 1.4e-6
 SOURCE_RESISTANCE = 50.0
@@ -32,6 +32,9 @@ def main():
         spice.emit(f"zin_{label}_imag_ohm", impedance.imag)
     _, worst = measure.worst({label: s11 for label, (_, s11) in figures.items()})
     spice.emit("s11_db", worst)
+    magnitudes = {label: abs(impedance) for label, (impedance, _) in figures.items()}
+    spice.emit("zin_min_ohm", measure.worst(magnitudes, larger_is_worse=False)[1])
+    spice.emit("zin_max_ohm", measure.worst(magnitudes)[1])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-ftnc_rx input match at 400, 435.92 and 470 MHz with the LO at 433.92 MHz
+ftnc_rx input match at 400, 435.92, 439.92 and 470 MHz with the LO at 433.92 MHz
 .include $ROOT/netlist/rf_core.spice
 .include $ROOT/netlist/tia_main.spice
 .include $ROOT/netlist/tia_aux.spice
@@ -25,11 +25,13 @@ vtest_pol test_pol 0 0
 vtrack track 0 0
 vstrobe strobe 0 0
 
-* THREE TONES
-* -40 dBm each, far below compression
+* FOUR TONES
+* -40 dBm each, far below compression. 439.92 MHz lies near the resonance of
+* the main TIA's virtual ground with its capacitor at g.
 vtone400 ant_s tone1 sin(0 6.325m 400e6)
 vtone436 tone1 tone2 sin(0 6.325m 435.92e6)
-vtone470 tone2 0 sin(0 6.325m 470e6)
+vtone440 tone2 tone3 sin(0 6.325m 439.92e6)
+vtone470 tone3 0 sin(0 6.325m 470e6)
 
 .control
 set num_threads=1

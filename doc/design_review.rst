@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, by
 reading and hand calculation only, and a second review of the plan added
-cases C1 to C4, also found by reading. Each case that held is listed with the
-fix that the design carries and the test or run that covers it.
+cases C1 to C4, also found by reading. The first whole receiver was then
+measured and its plan reviewed again (R10 to R23, from its runs and by hand
+calculation). Each case that held is listed with the fix that the design
+carries and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +84,8 @@ fix that the design carries and the test or run that covers it.
        minutes (shorter test-response schedules, reltol = 2e-3 and xtrtol = 7
        in the selfcal deck brought it there from a run that did not finish in
        two hours).
-     - README record of CPU time per bench and for the whole run
+     - README record of CPU time per bench and for the whole run; see R17
+       and R23 for the present budget
    * - C1
      - With the source and sink on opposite sides, a 3 % source-sink mismatch
        flips sign with the polarity, survives the CDS and moves the trim to
@@ -116,3 +119,101 @@ fix that the design carries and the test or run that covers it.
      - At least 100 pF from each auxiliary baseband node to ground beside
        the differential capacitor.
      - loops bench (auxiliary TIA with both capacitors), blocker bench
+   * - R10
+     - The first cut's noise estimate read 18.9 dB at tt: its OTAs referred
+       16 to 19 nV/sqrt(Hz) to their inputs (folded-cascode sinks, 200 uA
+       of 1.5 mA in the pair), the auxiliary TIA's noise gain was 6.4 and
+       the summer's 2 kohm followed only 19 dB of gain.
+     - serious
+     - Low-noise two-stage OTAs in three sizings (1.44, 2.58 and 1.94
+       nV/sqrt(Hz) at tt), main Rf 4 kohm with 164 pF at g, auxiliary Rf
+       1 kohm with 273 pF to ground, summer resistors 1 kohm, a
+       transconductor of 81 mS.
+     - noise bench at every corner with each contribution printed; baseband
+       bench for each OTA's input noise
+   * - R11
+     - Cancellation at 1 MHz was 11 dB where the settled levels nulled to
+       -42 dB, so the paths differed at the IF.
+     - serious
+     - The two TIAs' poles placed alike (Rf Cf and Rf/wu times the input
+       capacitance), 26 ohm beside Ca for the source resistance; the paths
+       are within 0.3 deg at 1 MHz. The noise bench measures the
+       cancellation of a baseband and an RF series source on transistors at
+       every phase code.
+     - baseband bench (phase difference), noise bench
+   * - R12
+     - The estimate cancelled Rf and the OTA's share that flows into Cg.
+     - moderate
+     - Each main-TIA source cancels only in its series share, from AC runs
+       of that source and of a series source.
+     - noise bench; unit tests of the share with a known answer
+   * - R13
+     - Test levels did not settle within 4 clock cycles, and the CI setting
+       read them up to 20 mV off.
+     - serious
+     - Matched path dynamics; gear integration at reltol 1e-3, which came
+       within 1.4 mV of reltol 1e-4 (trapezoidal at 2e-3: 21 mV); the
+       settling bench adds trtol = 1.
+     - settling bench at every corner (row level_settling); convergence
+       record (make convergence)
+   * - R14
+     - The null sat near codes 51 to 54 at ff_hot and the loop ended at 60.
+     - serious
+     - Weight (32 + code)/52 from like resistor units, transconductor held
+       at 80 to 82 mS over the corners.
+     - rows null_window and null_window_mismatch on the trim code;
+       selfcal bench; crossed-corner record (make crossed)
+   * - R15
+     - Loop stability was shown only with the LO static.
+     - moderate
+     - Each TIA and the summer settle in a transient with the LO running.
+     - design notes (Settling with the LO running); settling bench
+   * - R16
+     - The blocker drop depended on the simulator setting.
+     - moderate
+     - Converged setting; the rise of the gain under the blocker traced to
+       the transconductor's gm expansion.
+     - blocker bench at every corner; convergence record
+   * - R17
+     - The sign-off run took 860 CPU minutes and 136 minutes on 8 cores.
+     - serious
+     - selfcal first, the noise null read inside the residual run, a lean
+       weight DAC (24 MOSFETs), a two-level trim.
+     - README record of each bench's CPU minutes from the clean-clone run
+   * - R18
+     - The planted Miller fault found no operating point at ss_cold.
+     - moderate
+     - Every operating point converges by Newton or gmin stepping and a run
+       fails on a transient operating point. The fault moved to the summer,
+       whose feedback factor makes a small Miller capacitor unstable; the
+       main TIA's feedback factor above 10 MHz is 0.036, so its loop keeps
+       59 deg with a tenth of its Miller capacitors.
+     - faults check at every corner
+   * - R19
+     - OTAs at 1.5 nV/sqrt(Hz) everywhere did not fit the power.
+     - serious
+     - Noise targets of 1.5, 3 and 2 nV/sqrt(Hz), each OTA's current
+       budgeted from its noise and its 20 MHz output current.
+     - power bench with each block's share; baseband bench
+   * - R20
+     - The main TIA's inductive virtual ground resonates with Cg near 6 MHz.
+     - moderate
+     - Rt 25.7 ohm, 26 ohm between g and the OTA.
+     - s11 bench printing the input impedance at each tone and corner
+   * - R21
+     - The noise split did not match the auxiliary sizing.
+     - moderate
+     - Re-split at w near 1.3, Rf_a 1 kohm, 273 pF a side.
+     - noise and blocker benches at every corner
+   * - R22
+     - One LSB near code 8 could leave the residual above -20 dB.
+     - moderate
+     - Base of 32 units, one step at most 2.5 % of the weight in codes 8
+       to 55.
+     - weight_dac bench (row weight_step); test_residual rows
+   * - R23
+     - The CI budget did not close.
+     - moderate
+     - 500 CPU minutes and 65 minutes on 8 cores, each bench's simulated
+       time and CPU minutes recorded.
+     - README record from the clean-clone run
