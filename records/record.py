@@ -32,7 +32,7 @@ def run_bench(config, bench, corner, lock=threading.Lock()):
     copy.write_text(config.read_text())
     log = BUILD / f"{stem}.log"
     with log.open("w") as handle:
-        process = subprocess.Popen(["signoff", "sim", str(copy), bench, "--corner", corner],
+        process = subprocess.Popen(["signoff", "sim", str(copy), bench, "--corner", corner, "--samples", "0"],
                                    cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
