@@ -182,7 +182,7 @@ def deck_body(rterm_main, rterm_aux):
 
 def main():
     workdir = spice.environment()[2]
-    _, _, gm_resistance = noise.transconductor()
+    _, _, _, gm_resistance = noise.transconductor()
     rsw_main, rsw_aux = noise.switches()
     rterm_main = PHASES * (rsw_main + SOURCE_RESISTANCE) + (PHASES - 1) * RT
     rterm_aux = PHASES * (rsw_aux + gm_resistance)
