@@ -242,11 +242,11 @@ C {lab_pin.sym} 1600 770 0 0 {name=l105 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1600 830 0 0 {name=l106 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1580 800 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {matched to RZ1} 1560 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1920 770 0 0 {name=l108 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 1920 830 0 0 {name=l109 sig_type=std_logic lab=outp}
-T {7.4 pF: gain-bandwidth near 230 MHz, so the TIA keeps 55 deg with its inputs floating} 1880 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 800 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+T {5.5 pF: gain-bandwidth near 290 MHz. The TIA loop crosses above its Rf Cf zero, so more bandwidth adds phase with the inputs floating} 1880 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 800 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2240 770 0 0 {name=l110 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 2240 830 0 0 {name=l111 sig_type=std_logic lab=outn}
 T {matched to CC1} 2200 850 0 0 0.15 0.15 {}

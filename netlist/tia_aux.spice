@@ -8,12 +8,13 @@ xcip inp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=150
 xcin inn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=150
 
 * INPUT SERIES RESISTORS
-* 26 ohm between the capacitors and the amplifier. The main path sees the
+* 19 ohm between the capacitors and the amplifier. The main path sees the
 * mixer's 380 ohm beside its capacitor at g, this path about 1.2 kohm, and
-* R Ca makes up the difference in their first-order terms. Without it the
-* paths differ by about 3 deg at 1 MHz.
-xrip inp vp vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
-xrin inn vn vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
+* R Ca makes up the difference in their first-order terms, the main OTA's
+* 290 MHz gain-bandwidth included. Without it the paths differ by about 3 deg
+* at 1 MHz.
+xrip inp vp vss sky130_fd_pr__res_high_po W=5.73 L=1 m=7
+xrin inn vn vss sky130_fd_pr__res_high_po W=5.73 L=1 m=7
 
 * AMPLIFIER
 xota vp vn outp outn vcm bias vdd vss ota_aux

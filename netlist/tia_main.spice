@@ -13,8 +13,8 @@ xcgn gn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=90
 
 * INPUT SERIES RESISTORS
 * 26 ohm between g and the amplifier puts a zero near 34 MHz in the feedback
-* factor. With the switches open, g has nothing but Cg, and the loop keeps
-* 55 deg at ff_hot only with it.
+* factor. With the switches open, g has nothing but Cg, and the loop needs
+* the zero for its margin at ff_hot.
 xrip gp vp vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
 xrin gn vn vss sky130_fd_pr__res_high_po W=5.73 L=1 m=5
 
@@ -23,7 +23,7 @@ xota vp vn outp outn vcm bias vdd vss ota_main
 
 * FEEDBACK
 * 4.0 kohm with 6.6 pF, pole at 6 MHz. Rf Cf equals Rf Cf of the auxiliary TIA,
-* and (Rf / wu) Cg equals its (Rf / wu) Ca, so the two paths share their poles.
+* whose series resistors make up the rest, so the two paths share their poles.
 xrfp outp vn vss sky130_fd_pr__res_high_po W=2.85 L=33.5
 xrfn outn vp vss sky130_fd_pr__res_high_po W=2.85 L=33.5
 xcfp outp vn sky130_fd_pr__cap_mim_m3_1 W=30 L=27 m=4
