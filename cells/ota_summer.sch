@@ -88,7 +88,7 @@ C {lab_pin.sym} 1920 -70 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 -100 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {gives the cascode the headroom it needs at ff_hot} 1880 -50 0 0 0.15 0.15 {}
 T {LOADS} 0 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 W=384 L=4 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 W=768 L=4 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 20 170 0 0 {name=l35 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 20 230 0 0 {name=l36 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 200 0 0 {name=l37 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 20 200 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {fixed 80 % of the side current, 25.6x MRLA. L = 4 for output resistance} -40 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=M4 W=384 L=4 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {fixed 80 % of the side current, 25.6x MRLA. L = 4 for output resistance, wide so it stays saturated beside the lvt M5 at ff_hot} -40 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=M4 W=768 L=4 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 2240 170 0 0 {name=l61 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 2240 230 0 0 {name=l62 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 2220 200 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {drops 0.3 V so the replica sees the loads' Vds} 2200 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MRLA W=15 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MRLA W=30 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2580 230 0 0 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2540 200 0 0 {name=l66 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 2580 200 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {replica half on s1: the fixed loads mirror it at any RL} 2520 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 200 0 0 {name=MRLB W=15 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 200 0 0 {name=MRLB W=30 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 960 530 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 500 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {vdump stays 0.3 V above vcm at every corner} 920 550 0 0 0.15 0.15 {}
 T {OUTPUT STAGE AND COMPENSATION} 0 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 W=220 L=0.3 nf=44 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M5 W=220 L=0.3 nf=44 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,8 +204,8 @@ C {lab_pin.sym} 20 770 0 0 {name=l86 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 830 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l88 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 20 800 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {W sets f1 near 0.7 V at 0.45 mA} -40 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 800 0 0 {name=M6 W=220 L=0.3 nf=44 mult=1 model=nfet_01v8 spiceprefix=X
+T {lvt, so f1 sits 0.1 V lower and the cascode keeps its Vds at ff_hot. With nfet_01v8 the DC gain was 58 dB there} -40 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 800 0 0 {name=M6 W=220 L=0.3 nf=44 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
