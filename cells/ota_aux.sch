@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {20 uA from the bias cell; pfet mirrors count in its 10 x 2 um fingers} -40 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -400 0 0 {name=MT W=1020 L=2 nf=102 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -400 0 0 {name=MT W=840 L=2 nf=84 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 340 -370 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 -430 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -400 0 0 {name=l7 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 340 -400 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {0.51 mA, 0.25 mA a side for 3 nV/sqrt(Hz). L = 2 keeps the ratio at 0.3 V of Vsd} 280 -350 0 0 0.15 0.15 {}
+T {0.42 mA, 0.21 mA a side, 2.8 nV/sqrt(Hz) at tt against 3. L = 2 keeps the ratio at 0.3 V of Vsd} 280 -350 0 0 0.15 0.15 {}
 T {INPUT PAIR AND CASCODES} 0 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=4000 L=1 nf=400 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=l9 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 20 -130 0 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {4000/1: gm 4.5 mS, flicker under 3 % at 1 MHz. Body on vdd raises Vsg to leave room for the cascode} -40 -50 0 0 0.15 0.15 {}
+T {4000/1: gm 3.9 mS, flicker under 3 % at 1 MHz. Body on vdd raises Vsg to leave room for the cascode} -40 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -100 0 0 {name=M2 W=4000 L=1 nf=400 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1920 -70 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 -100 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {gives the cascode the headroom it needs at ff_hot} 1880 -50 0 0 0.15 0.15 {}
 T {LOADS} 0 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 W=240 L=4 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 W=198 L=4 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 20 170 0 0 {name=l35 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 20 230 0 0 {name=l36 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 200 0 0 {name=l37 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 20 200 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {fixed 80 % of the side current, 16x MRLA. L = 4 for output resistance} -40 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=M4 W=240 L=4 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {fixed 80 % of the side current, 13x MRLA. L = 4 for output resistance} -40 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=M4 W=198 L=4 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 340 230 0 0 {name=l40 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 300 200 0 0 {name=l41 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 340 200 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {matched to M3} 280 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 200 0 0 {name=M3C W=60 L=1 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 200 0 0 {name=M3C W=50 L=1 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 660 170 0 0 {name=l43 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 660 230 0 0 {name=l44 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 200 0 0 {name=l45 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 660 200 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {CMFB share of 20 %, 5x MC3A} 600 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 200 0 0 {name=M4C W=60 L=1 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {CMFB share of 20 %, 4x MC3A} 600 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 200 0 0 {name=M4C W=50 L=1 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 980 230 0 0 {name=l48 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 940 200 0 0 {name=l49 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 980 200 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {matched to M3C} 920 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RL1 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=13}
+C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RL1 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=11}
 C {lab_pin.sym} 1280 170 0 0 {name=l51 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1280 230 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 200 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {1.25 kohm, 0.35 V of degeneration} 1240 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RL2 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=13}
+T {1.5 kohm, 0.35 V of degeneration} 1240 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RL2 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=11}
 C {lab_pin.sym} 1600 170 0 0 {name=l54 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1600 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -242,11 +242,11 @@ C {lab_pin.sym} 1600 770 0 0 {name=l105 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1600 830 0 0 {name=l106 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1580 800 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {matched to RZ1} 1560 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=24.7 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1920 770 0 0 {name=l108 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 1920 830 0 0 {name=l109 sig_type=std_logic lab=outp}
-T {5.5 pF: gain-bandwidth near 100 MHz, so Rf Ca / wu matches the main path} 1880 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 800 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {4.6 pF: gain-bandwidth near 100 MHz with the smaller pair, so its blocker share stays put} 1880 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 800 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=24.7 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2240 770 0 0 {name=l110 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 2240 830 0 0 {name=l111 sig_type=std_logic lab=outn}
 T {matched to CC1} 2200 850 0 0 0.15 0.15 {}
