@@ -125,7 +125,7 @@ carries and the test or run that covers it.
        of 1.5 mA in the pair), the auxiliary TIA's noise gain was 6.4 and
        the summer's 2 kohm followed only 19 dB of gain.
      - serious
-     - Low-noise two-stage OTAs in three sizings (1.44, 2.58 and 1.94
+     - Low-noise two-stage OTAs in three sizings (1.44, 2.79 and 1.95
        nV/sqrt(Hz) at tt), main Rf 4 kohm with 164 pF at g, auxiliary Rf
        1 kohm with 273 pF to ground, summer resistors 1 kohm, a
        transconductor of 81 mS.
@@ -136,8 +136,8 @@ carries and the test or run that covers it.
        -42 dB, so the paths differed at the IF.
      - serious
      - The two TIAs' poles placed alike (Rf Cf and Rf/wu times the input
-       capacitance), 26 ohm beside Ca for the source resistance; the paths
-       are within 0.3 deg at 1 MHz. The noise bench measures the
+       capacitance), 19 ohm beside Ca for the source resistance; the paths
+       are within 0.1 deg at 1 MHz. The noise bench measures the
        cancellation of a baseband and an RF series source on transistors at
        every phase code.
      - baseband bench (phase difference), noise bench

@@ -29,7 +29,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 | OTA | Noise target | Pair | Output stage, each side | Reason for the output current |
 |---|---|---|---|---|
 | ota_main | 1.5 nV/sqrt(Hz) | 1.52 mA | 0.5 mA | 0.3 V a side at the blocker into Rf, Cf and the summer |
-| ota_aux | 3 nV/sqrt(Hz) | 0.51 mA | 1.1 mA | 0.44 of the 1.7 mA blocker peak is 0.75 mA, and 1.5 times that is 1.12 mA at ff_hot |
+| ota_aux | 3 nV/sqrt(Hz) | 0.42 mA | 1.1 mA | 0.44 of the 1.7 mA blocker peak is 0.75 mA, and 1.5 times that is 1.12 mA at ff_hot |
 | ota_summer | 2 nV/sqrt(Hz) | 0.81 mA | 0.45 mA | 0.1 V a side at the blocker into Csf and Rsf |
 
 - A pair with its drains straight on degenerated loads gave 54 dB, because pfet_01v8_lvt at L = 0.5 um has a gm/gds near 8. A pfet cascode on the pair raised the gain above 70 dB at tt. It had room only once the pair's body went to vdd, which raises its Vsg by about 0.15 V.
@@ -37,12 +37,19 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 - With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test).
 - A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
 - The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
+- The summer OTA gave 58.2 dB at ff_hot, where its cascode had 0.155 V of Vds against a Vdsat of 0.136 V. Its output devices are nfet_01v8_lvt, which lowers the first-stage output to 0.53 V, and its loads are twice as wide (Vdsat 0.135 V). It gives 63.3 dB at ff_hot (baseband bench).
+- Halving the load replica's current cost the receiver its operating point at ss_cold (singular-matrix warnings at the CMFB's dc2 nodes, then a transient operating point), so the replica keeps 25 uA.
 
 ## TIAs and summer
 
-- With the switches open, g carries only Cg and the main TIA's loop had 47 deg at tt. A gain-bandwidth of 237 MHz and 26 ohm between g and the OTA input, which adds a zero near 34 MHz, give 64 deg at tt and 55.7 deg at ff_hot (loops bench).
-- The main TIA's input sees about 380 ohm beside Cg, the auxiliary TIA's about 1 kohm beside Ca, and that difference alone put the paths 3 deg apart at 1 MHz. 26 ohm between Ca and the auxiliary OTA makes up their first-order terms, and with Rf Cf equal in both TIAs the paths are within 0.3 deg at 1 MHz at every corner (baseband bench).
+- With the switches open, g carries only Cg and the main TIA's loop had 47 deg at tt. 26 ohm between g and the OTA input adds a zero near 34 MHz, which gave 64 deg at tt and 55.7 deg at ff_hot. That loop crosses above the Rf Cf zero, where its phase still rises with frequency, so more gain-bandwidth buys margin. The main OTA's Miller capacitors are 5.5 pF (291 MHz at tt), and the loop keeps 60.5 deg at ff_hot (loops bench).
+- The main TIA's input sees about 380 ohm beside Cg, the auxiliary TIA's about 1 kohm beside Ca, and that difference alone put the paths 3 deg apart at 1 MHz. A resistor between Ca and the auxiliary OTA makes up their first-order terms. It is 19 ohm with the faster main OTA, and with Rf Cf equal in both TIAs the paths are within 0.1 deg at 1 MHz at every corner (baseband bench).
 - With Csf 34.6 pF the test levels settled to 1 % in 305 ns at ss_cold (block test). Csf is 29 pF, a pole at 5.5 MHz at tt.
+
+## Power
+
+- The receiver draws 33.3 mW at tt (power bench), over the plan's 32 mW and inside the specification's 35 mW. The transconductor takes 6.6 mW, the main TIAs 9.7, the auxiliary TIAs 10.2 and the summers 6.7. Under a -10 dBm blocker 20 MHz away every class-A output stage already works near its limit: the summer's output devices reach cut-off at tt and ff_hot, the main stage keeps 1.3 times its 20 MHz peak at tt and 1.1 times at ff_hot, and the auxiliary stage 1.3 times. Only the auxiliary pair had room under its noise target, and at 0.42 mA it saved 0.37 mW. The remaining 1.3 mW needs output stages whose peak current exceeds their rest current (class AB), or less blocker current reaching the OTAs.
+- The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
 
