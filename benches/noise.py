@@ -248,9 +248,10 @@ def baseband(code, rsw_main, rsw_aux, gm_resistance, phase):
 # baseband series source, the kind the test current and the main TIA's
 # sources are) and a voltage between the RF node and the main quad at
 # LO + 2 IF (an RF series source, the switch noise's kind). Each state
-# settles and is then read over one IF cycle, which holds two cycles of the
-# other tone.
-CANCELLATION_SETTLE = 0.4e-6
+# settles for 0.3 us, past the 277 ns in which every test level settles to
+# 1 % at every corner (settling bench), and is then read over one IF cycle,
+# which holds two cycles of the other tone.
+CANCELLATION_SETTLE = 0.3e-6
 CANCELLATION_WINDOW = 1e-6
 BASEBAND_TEST_CURRENT = 250e-6
 BASEBAND_TEST_FREQUENCY = IF

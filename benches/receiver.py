@@ -21,7 +21,9 @@ TRIM_LEVELS = 2
 # with a 100 ps step limit came within 1.4 mV of a reltol 1e-4 run on every
 # test level at tt, where trapezoidal integration at reltol 2e-3 was 21 mV
 # off (design notes, Benches). Corner parameters reltol and trap set the
-# reference run of the convergence record.
+# reference run of the convergence record. The KLU solver took 15 % less
+# time than the default one on the trim schedule at tt and moved no level by
+# more than 1.3 mV, inside the setting's own accuracy (design notes, Benches).
 RELTOL = float(os.environ.get("SIGNOFF_RELTOL", "1e-3"))
 METHOD = "trap" if os.environ.get("SIGNOFF_TRAP") else "gear"
 STEP_LIMIT = 100e-12
@@ -50,7 +52,7 @@ def supply():
 
 def transient(stop, step=STEP_LIMIT, trtol=None):
     """The control lines of a receiver transient: its accuracy and the run."""
-    options = f"option reltol={RELTOL:g} method={METHOD}"
+    options = f"option reltol={RELTOL:g} method={METHOD} klu"
     if trtol is not None and METHOD == "gear":
         options += f" trtol={trtol:g}"
     # a little past the last window, which must not be cut by rounding

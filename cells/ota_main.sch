@@ -269,7 +269,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CS2 model=cap_mim_m3_1 W=16
 C {lab_pin.sym} 960 1070 0 0 {name=l120 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 960 1130 0 0 {name=l121 sig_type=std_logic lab=vcms}
 T {matched to CS1} 920 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1100 0 0 {name=MCT W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1100 0 0 {name=MCT W=84 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1300 1130 0 0 {name=l122 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 1300 1070 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1100 0 0 {name=l124 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1300 1100 0 0 {name=l125 sig_type=std_logic lab=vdd}
-T {40 uA for the CMFB pair} 1240 1150 0 0 0.15 0.15 {}
+T {42 uA for the CMFB pair: at 40 uA the pair sat 7 % off balance at tt, as the 20 % share carries five times the tracking error of the fixed loads} 1240 1150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=MC1 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

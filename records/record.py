@@ -110,7 +110,7 @@ def convergence(parallel):
     corners = ("tt", "tt_tight")
     benches = sorted({bench for bench, *_ in CONVERGENCE})
     results = run_all(config, [(bench, corner) for bench in benches for corner in corners], parallel)
-    lines = ["| Bench | Figure | reltol 2e-3 | reltol 1e-4 | Difference | Limit | Agrees |",
+    lines = ["| Bench | Figure | CI setting | reltol 1e-4 | Difference | Limit | Agrees |",
              "|---|---|---|---|---|---|---|"]
     agree = True
     for bench, name, kind, limit in CONVERGENCE:
@@ -151,7 +151,8 @@ def crossed(parallel):
             lines += [f"- {corner}: {row}" for row in rows]
         lines.append("")
     minutes = {job: result[1] for job, result in results.items()}
-    return lines, not any(result[2] for result in results.values()), minutes
+    missed = any(" missed " in row for result in results.values() for row in result[3])
+    return lines, not missed and not any(result[2] for result in results.values()), minutes
 
 
 def read_crossed(config):
@@ -166,10 +167,15 @@ def read_crossed(config):
 
 
 # REPORT
+RESULTS = {
+    "convergence": {True: "every figure agrees", False: "not every figure agrees or ran"},
+    "crossed": {True: "every bench ran and no row was missed",
+                False: "a bench failed or a row was missed (listed above)"},
+}
 TITLES = {
     "convergence": ("Convergence record", convergence,
-                    "Key figures at tt at the CI setting (reltol 2e-3, 100 ps) and at reltol 1e-4, "
-                    "on the schematic."),
+                    "Key figures at tt at the CI setting (gear integration at reltol 1e-3, KLU, "
+                    "100 ps step limit) and at reltol 1e-4 with trapezoidal integration, on the schematic."),
     "crossed": ("Crossed corners", crossed,
                 "Each block's shortest bench once at the crossings of the specification's ranges, "
                 "on the schematic."),
@@ -192,7 +198,7 @@ def main():
             *lines, "",
             f"CPU minutes: {total:.0f} in all; " + ", ".join(
                 f"{bench} at {corner} {value:.1f}" for (bench, corner), value in sorted(minutes.items())) + ".",
-            "", f"Result: {'every figure agrees' if passed else 'not every figure agrees or ran'}.", ""]
+            "", f"Result: {RESULTS[arguments.record][passed]}.", ""]
     target = ROOT / "doc" / f"{arguments.record}.md"
     target.write_text("\n".join(text))
     print("\n".join(text))

@@ -34,7 +34,8 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 
 - A pair with its drains straight on degenerated loads gave 54 dB, because pfet_01v8_lvt at L = 0.5 um has a gm/gds near 8. A pfet cascode on the pair raised the gain above 70 dB at tt. It had room only once the pair's body went to vdd, which raises its Vsg by about 0.15 V.
 - nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.35 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
-- With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test).
+- With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test of each OTA alone).
+- The power-up bench read 31.9 mV of output common-mode error at ff_hot in the sign-off run, over the 30 mV row. The CMFB pair of each OTA sat off balance (23.3 against 18.7 uA in the main OTA at ff_hot, 22.1 against 18.4 at tt and 18.5 against 19.6 at ss_cold): the CMFB devices carry 20 % of the first-stage load, so a tracking error of a few per cent between the pair's current and the fixed loads reaches their share five times over. Devices at L = 2 in the CMFB mirror took it to 24.2 mV but put a pole on the cmfb node and left the main TIA's common-mode loop 34 deg at ss_cold. The CMFB tail is now set so that the pair balances near tt (42 uA in the main OTA, 43 uA in the summer's, 40 uA in the auxiliary one), and the error is 6.3, 14.6 and 18.3 mV at tt, ss_cold and ff_hot with the common-mode margins unchanged (powerup and loops benches).
 - A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
 - The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
 - The summer OTA gave 58.2 dB at ff_hot, where its cascode had 0.155 V of Vds against a Vdsat of 0.136 V. Its output devices are nfet_01v8_lvt, which lowers the first-stage output to 0.53 V, and its loads are twice as wide (Vdsat 0.135 V). It gives 63.3 dB at ff_hot (baseband bench).
@@ -91,6 +92,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
   Every receiver transient now runs with gear integration at reltol 1e-3 and a 100 ps step limit. The settling bench, which judges levels to 1 % (under a millivolt), also sets trtol = 1.
 - At the first cut's setting the transconductor's block decks under a blocker read from +4.7 to -19 dB for the same tone, so blocker runs need the same care.
 - The first cut's receiver found no operating point by Newton, gmin or source stepping at ss_cold, even with the comparator and the CDS sampler taken out, and fell back to a transient operating point in the s11 deck. The low-noise receiver converges by gmin stepping at ss_cold and ff_hot, and every run now fails on a transient operating point, plain decks through their post script.
+- On the trim schedule at tt (1.18 us, gear at reltol 1e-3) the KLU solver took 179 s against 212 s for the default solver, with the same 54,700 time points, and moved no test level by more than 1.3 mV. A 200 ps step limit saved nothing (the LO edges set the step, about 31 ps on average, and a third of the steps are rejected), and looser abstol and vntol saved 3 %. Every receiver transient uses KLU; the convergence record holds its figures against reltol 1e-4.
 - ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The selfcal deck sets xtrtol = 7.
 - LO pulses made eight breakpoints in every LO cycle, and the clock four. The bench LO and clock are tanh-shaped pulses with about 50 ps edges, which have no breakpoints.
 - With two LO phases at half swing at t = 0 the operating point left the transconductor output at 0.36 V. lo0 is centred on t = 0, so the operating point sees the static LO state.
