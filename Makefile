@@ -58,10 +58,15 @@ test-cal-loop: build/cells/cds_sampler.spice build/cells/strongarm.spice control
 
 # RECORDS
 # Sweeps too long for CI, written to doc/ with the commit that made them.
-.PHONY: convergence crossed
+.PHONY: convergence crossed loop_steps
 
 convergence: all
 	python3 records/record.py convergence
 
 crossed: all
 	python3 records/record.py crossed
+
+# the plot needs matplotlib (records/requirements.txt)
+loop_steps: all
+	python3 -m pip install --quiet --disable-pip-version-check -r records/requirements.txt
+	python3 records/record.py loop_steps

@@ -7,7 +7,7 @@ RF = receiver.LO_FREQUENCY + 2e6
 IF = 1e6
 BOLTZMANN = 1.380649e-23
 # bias cell and the 20 uA reference, with a buffered copy of VCM (vt) for the
-# bench's own terminations, since VCM itself is a 30 kohm node
+# bench's own terminations, since VCM itself is a 20 kohm node
 BIAS = ("iref vdd ibias 20u\n"
         "xbias ibias vcm ib_gm ib_inj ib_mi ib_mq ib_ai ib_aq ib_si ib_sq vdd 0 bias\n"
         "ebuffer vt 0 vcm 0 1")

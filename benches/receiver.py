@@ -100,9 +100,12 @@ def schedule_controls(slots):
     return "\n".join(lines)
 
 
-def test_transient(name, slots, phase=0, replace=None, trtol=None):
+def test_transient(name, slots, phase=0, replace=None, trtol=None, probes=None):
     """One transient through a schedule of slots, with the test current on.
-    Returns the columns time and out_i."""
+    Returns the columns time and out_i, and one column a probe, where probes
+    names differential pairs of nodes: {column: (positive, negative)}."""
+    probes = probes or {}
+    nodes = [node for pair in probes.values() for node in pair]
     fixed = [line for line in static_controls(0, phase, 1, 1).splitlines()
              if not line.startswith(("vcode", "vaux_en"))]
     body = "\n".join([
@@ -116,14 +119,15 @@ def test_transient(name, slots, phase=0, replace=None, trtol=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "save v(out_ip) v(out_in)",
+        " ".join(["save v(out_ip) v(out_in)", *(f"v({node})" for node in nodes)]),
         transient(len(slots) * LEVEL, trtol=trtol),
         "let out_i = v(out_ip) - v(out_in)",
-        f"wrdata {name}.txt out_i",
+        *(f"let {column} = v({positive}) - v({negative})" for column, (positive, negative) in probes.items()),
+        " ".join([f"wrdata {name}.txt out_i", *probes]),
         ".endc",
     ])
     spice.run(name, spice.deck(f"{name} test response", body, replace=replace))
-    return spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
+    return spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i", *probes])
 
 
 def response(columns, slots, indices, field="polarity"):

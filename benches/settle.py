@@ -115,3 +115,45 @@ def worst_drift(results):
         if not math.isfinite(value):
             raise SettlingError("drift is not finite")
     return max(drifts)
+
+
+def step_shape(time, values, start, stop, period, tolerance=TOLERANCE):
+    """Overshoot and ringing of one step of a waveform that carries a ripple
+    of a known period (the LO's, say).
+
+    The waveform is first averaged over one period, which removes the ripple
+    and its harmonics. The step runs from the average over the period before
+    `start` to the settled value, the average over the last FINAL_WINDOW
+    before `stop`. Returns a dict: step, overshoot (the largest excursion
+    past the settled value, in the step's direction, over the step; 0 where
+    there is none) and crossings (how many times the error changes sign while
+    outside `tolerance` of the step).
+    """
+    time, values = _checked(time, values)
+    if not period > 0:
+        raise SettlingError("period must be positive")
+    if not stop - start > max(FINAL_WINDOW, period):
+        raise SettlingError("the step is shorter than its final window or one period")
+    if start - period < time[0] or stop > time[-1]:
+        raise SettlingError("the step lies outside the waveform")
+    # running average over one period, on an even grid of 64 points a period
+    width = 64
+    count = int(round((stop - start + period) / period * width)) + 1
+    grid = numpy.linspace(start - period, stop, count)
+    spacing = grid[1] - grid[0]
+    samples = numpy.interp(grid, time, values)
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum((samples[1:] + samples[:-1]) / 2) * spacing))
+    # each average ends at its point, over the period before it
+    smooth = (cumulative[width:] - cumulative[:-width]) / (width * spacing)
+    ends = grid[width:]
+    initial = smooth[0]
+    final = _end_value(ends, smooth, stop)
+    step = final - initial
+    if step == 0:
+        raise SettlingError("the step is zero")
+    error = (smooth - final) / step
+    overshoot = max(0.0, float(numpy.max(error)))
+    outside = numpy.abs(error) > tolerance
+    signs = numpy.sign(error[outside])
+    crossings = int(numpy.count_nonzero(signs[1:] != signs[:-1]))
+    return {"step": float(step), "overshoot": overshoot, "crossings": crossings}

@@ -17,9 +17,8 @@ C {opin.sym} -300 360 0 0 {name=p10 lab=ib_sq}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=vss}
 T {L=2 mirror, Vdsat about 0.2 V so the sinks hold from 0.4 V} 45 35 0 0 0.2 0.2 {}
-T {20 uA into R1 gives VCM} 2345 255 0 0 0.2 0.2 {}
-T {30 kohm, sets VCM = 0.6 V with 20 uA} 45 475 0 0 0.2 0.2 {}
-T {7.3 pF decoupling, pole near 0.7 MHz with R1} 505 475 0 0 0.2 0.2 {}
+T {VCM = VDD/3 from three like 30 kohm units, so the resistor corner does not move it} 45 475 0 0 0.2 0.2 {}
+T {7.3 pF decoupling, pole near 1.1 MHz with the divider's 20 kohm} 505 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,30 +91,6 @@ C {lab_pin.sym} 940 190 0 0 {name=l33 lab=ib_sq}
 C {lab_pin.sym} 900 220 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 940 250 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 940 220 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 220 0 0 {name=M9 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1400 190 0 0 {name=l37 lab=pvcm}
-C {lab_pin.sym} 1360 220 0 0 {name=l38 lab=ibias}
-C {lab_pin.sym} 1400 250 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1400 220 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 220 0 0 {name=M10 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1860 250 0 0 {name=l41 lab=pvcm}
-C {lab_pin.sym} 1820 220 0 0 {name=l42 lab=pvcm}
-C {lab_pin.sym} 1860 190 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1860 220 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=M11 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 250 0 0 {name=l45 lab=vcm}
-C {lab_pin.sym} 2280 220 0 0 {name=l46 lab=pvcm}
-C {lab_pin.sym} 2320 190 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 2320 220 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R1 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 410 0 0 {name=l49 lab=vcm}
 C {lab_pin.sym} 0 470 0 0 {name=l50 lab=vss}
@@ -123,3 +98,12 @@ C {lab_pin.sym} -20 440 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 440 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 460 410 0 0 {name=l52 lab=vcm}
 C {lab_pin.sym} 460 470 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 440 0 0 {name=R2 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 410 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 900 470 0 0 {name=l55 lab=vtap}
+C {lab_pin.sym} 880 440 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1360 440 0 0 {name=R3 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 410 0 0 {name=l57 lab=vtap}
+C {lab_pin.sym} 1360 470 0 0 {name=l58 lab=vcm}
+C {lab_pin.sym} 1340 440 0 0 {name=l59 lab=vss}
+T {upper two thirds of the divider} 865 475 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ T {OUTPUT LOOP} 0 760 0 0 0.2 0.2 {}
 T {2 uA tail} 45 915 0 0 0.2 0.2 {}
 T {lvt pair in its own well} 565 915 0 0 0.2 0.2 {}
 T {64 um2, offset sigma 1.6 mV} 1085 915 0 0 0.2 0.2 {}
-T {18 pF to nref, so ctrl rises with the bias at power-up} 2645 915 0 0 0.2 0.2 {}
+T {27 pF to nref, so ctrl rises with the bias at power-up. 18 pF left 44.7 deg at ss_cold with a 1.89 V supply, against the aux-TIA inputs loading gm_out} 2645 915 0 0 0.2 0.2 {}
 T {SENSE FILTER} 0 980 0 0 0.2 0.2 {}
 T {50 kohm with CS keeps the RF swing out of the loop amplifier} 45 1135 0 0 0.2 0.2 {}
 T {0.45 pF} 565 1135 0 0 0.2 0.2 {}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 2100 850 0 0 {name=l94 lab=ctrl}
 C {lab_pin.sym} 2060 880 0 0 {name=l95 lab=mirror}
 C {lab_pin.sym} 2100 910 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 2100 880 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 880 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 880 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=15 spiceprefix=X}
 C {lab_pin.sym} 2600 850 0 0 {name=l98 lab=ctrl}
 C {lab_pin.sym} 2600 910 0 0 {name=l99 lab=nref}
 C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RS W=0.35 L=50.7 model=res_high_po spiceprefix=X mult=1}

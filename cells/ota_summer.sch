@@ -124,12 +124,12 @@ C {lab_pin.sym} 980 230 0 0 {name=l48 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 940 200 0 0 {name=l49 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 980 200 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {matched to M3C} 920 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RL1 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=21}
+C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RL1 W=0.35 L=11.8 model=res_high_po spiceprefix=X mult=21}
 C {lab_pin.sym} 1280 170 0 0 {name=l51 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1280 230 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 200 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {773 ohm, 0.35 V of degeneration} 1240 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RL2 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=21}
+T {about 600 ohm, 0.27 V, which leaves the loads their Vds at ff_hot with the resistors high} 1240 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RL2 W=0.35 L=11.8 model=res_high_po spiceprefix=X mult=21}
 C {lab_pin.sym} 1600 170 0 0 {name=l54 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1600 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -143,11 +143,11 @@ C {lab_pin.sym} 1940 170 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 200 0 0 {name=l59 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1940 200 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {25 uA into the load replica} 1880 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2240 200 0 0 {name=RX W=0.35 L=11.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2240 200 0 0 {name=RX W=0.35 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2240 170 0 0 {name=l61 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 2240 230 0 0 {name=l62 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 2220 200 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {drops 0.3 V so the replica sees the loads' Vds} 2200 250 0 0 0.15 0.15 {}
+T {drops 0.22 V so the replica sees the loads' Vds} 2200 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 200 0 0 {name=MRLA W=30 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -269,7 +269,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CS2 model=cap_mim_m3_1 W=16
 C {lab_pin.sym} 960 1070 0 0 {name=l120 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 960 1130 0 0 {name=l121 sig_type=std_logic lab=vcms}
 T {matched to CS1} 920 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1100 0 0 {name=MCT W=86 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1100 0 0 {name=MCT W=82 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1300 1130 0 0 {name=l122 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 1300 1070 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1100 0 0 {name=l124 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1300 1100 0 0 {name=l125 sig_type=std_logic lab=vdd}
-T {43 uA for the CMFB pair: at 40 uA the pair sat 9 % off balance at tt, as the 20 % share carries five times the tracking error of the fixed loads} 1240 1150 0 0 0.15 0.15 {}
+T {41 uA for the CMFB pair, which balances it between ss_cold and ff_hot} 1240 1150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=MC1 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

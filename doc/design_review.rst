@@ -217,3 +217,11 @@ carries and the test or run that covers it.
      - 500 CPU minutes and 65 minutes on 8 cores, each bench's simulated
        time and CPU minutes recorded.
      - README record from the clean-clone run
+   * - R24
+     - VCM, 20 uA into one res_high_po, followed the resistor corner. At
+       ff with the resistors high it reached 0.745 V, the loads'
+       degeneration 0.44 V, and every CMFB pair left saturation.
+     - serious
+     - VCM a third of VDD from three like resistors; 0.27 V of load
+       degeneration.
+     - crossed-corner record (make crossed); powerup and loops rows

@@ -155,6 +155,54 @@ def crossed(parallel):
     return lines, not missed and not any(result[2] for result in results.values()), minutes
 
 
+# LOOP STEPS WITH THE LO RUNNING
+LOOP_STEP_CORNERS = ("tt", "ff_hot")
+LOOPS = (("main_i", "main TIA"), ("aux_i", "auxiliary TIA"), ("summer_i", "summer"))
+
+
+def loop_steps(parallel):
+    config = ROOT / "records" / "loop_steps.toml"
+    results = run_all(config, [("loop_steps", corner) for corner in LOOP_STEP_CORNERS], parallel)
+    lines = ["| Loop | Corner | Largest overshoot (%) | Sign changes outside 1 % |", "|---|---|---|---|"]
+    passed = True
+    for column, title in LOOPS:
+        for corner in LOOP_STEP_CORNERS:
+            figures, _, failure, _ = results[("loop_steps", corner)]
+            if failure:
+                lines.append(f"| {title} | {corner} | failed: {failure} | |")
+                passed = False
+                continue
+            overshoot = figures[f"{column}_overshoot_pct"]
+            crossings = figures[f"{column}_crossings"]
+            lines.append(f"| {title} | {corner} | {overshoot:.2f} | {crossings:.0f} |")
+    if passed:
+        plot_loop_steps(config)
+        lines += ["", "![Steps with the LO running](loop_steps.png)"]
+    minutes = {job: result[1] for job, result in results.items()}
+    return lines, passed, minutes
+
+
+def plot_loop_steps(config):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(len(LOOPS), 1, figsize=(7, 6), sharex=True)
+    for corner in LOOP_STEP_CORNERS:
+        folder = (ROOT / "build" / "signoff" / f"{config.stem}_{corner}_loop_steps.sim.loop_steps"
+                  / "spec" / "loop_steps" / corner)
+        columns = spice.read_columns(folder / "loop_steps.txt", [column for column, _ in LOOPS])
+        for axis, (column, title) in zip(axes, LOOPS):
+            axis.plot(1e9 * columns["time"], 1e3 * columns[column], linewidth=0.5, label=corner)
+            axis.set_ylabel(f"{title} (mV)")
+    axes[0].legend(loc="upper right")
+    axes[-1].set_xlabel("time (ns)")
+    figure.suptitle("Test-current and code steps with the LO running (schematic)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "loop_steps.png", dpi=80)
+
+
 def read_crossed(config):
     import tomllib
 
@@ -169,6 +217,7 @@ def read_crossed(config):
 # REPORT
 RESULTS = {
     "convergence": {True: "every figure agrees", False: "not every figure agrees or ran"},
+    "loop_steps": {True: "both corners ran", False: "a corner failed"},
     "crossed": {True: "every bench ran and no row was missed",
                 False: "a bench failed or a row was missed (listed above)"},
 }
@@ -176,6 +225,10 @@ TITLES = {
     "convergence": ("Convergence record", convergence,
                     "Key figures at tt at the CI setting (gear integration at reltol 1e-3, KLU, "
                     "100 ps step limit) and at reltol 1e-4 with trapezoidal integration, on the schematic."),
+    "loop_steps": ("Loop steps with the LO running", loop_steps,
+                   "Each TIA's and the summer's differential I output through test-current "
+                   "flips and a code step across the range, with the LO running, on the schematic. "
+                   "Overshoot and sign changes are read after a running average over one LO period."),
     "crossed": ("Crossed corners", crossed,
                 "Each block's shortest bench once at the crossings of the specification's ranges, "
                 "on the schematic."),

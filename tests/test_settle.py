@@ -124,3 +124,58 @@ class Garbled(unittest.TestCase):
             settle.worst_drift([{"drift": None}])
         with self.assertRaises(SettlingError):
             settle.worst_settling([])
+
+
+def second_order_step(zeta, low, high, ripple=0.0, period=2.3e-9, start=50e-9, stop=400e-9, points=200000):
+    """A step from low to high at `start` through a second-order response of
+    damping zeta at 20 MHz, with a square ripple of the given peak."""
+    time = uneven_time(stop, points, seed=5)
+    omega = 2 * math.pi * 20e6
+    after = numpy.clip(time - start, 0, None)
+    if zeta < 1:
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        shape = 1 - numpy.exp(-zeta * omega * after) * (
+            numpy.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * numpy.sin(damped * after))
+    else:
+        shape = 1 - numpy.exp(-omega * after)
+    square = ripple * numpy.sign(numpy.sin(2 * math.pi * time / period))
+    return time, low + (high - low) * shape + square
+
+
+class StepShape(unittest.TestCase):
+    def test_damped_step_overshoot_and_two_crossings(self):
+        # zeta = 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %,
+        # then undershoots by 2.7 % and peaks again at 0.4 %, inside 1 %
+        for low, high in ((0.1, -0.2), (-0.2, 0.1)):
+            time, values = second_order_step(0.5, low, high, ripple=0.02)
+            shape = settle.step_shape(time, values, 50e-9, 400e-9, 2.3e-9)
+            self.assertAlmostEqual(shape["step"], high - low, delta=2e-4)
+            self.assertAlmostEqual(shape["overshoot"], 0.163, delta=0.01)
+            self.assertEqual(shape["crossings"], 2)
+
+    def test_first_order_step_has_no_overshoot(self):
+        time, values = second_order_step(1.0, 0.3, 0.1, ripple=0.05)
+        shape = settle.step_shape(time, values, 50e-9, 400e-9, 2.3e-9)
+        self.assertLess(shape["overshoot"], 0.002)
+        self.assertEqual(shape["crossings"], 0)
+
+    def test_lighter_damping_reads_more_overshoot(self):
+        time, light = second_order_step(0.3, 0.0, 0.1)
+        _, heavy = second_order_step(0.7, 0.0, 0.1)
+        light = settle.step_shape(time, light, 50e-9, 400e-9, 2.3e-9)
+        heavy = settle.step_shape(time, heavy, 50e-9, 400e-9, 2.3e-9)
+        self.assertAlmostEqual(light["overshoot"], 0.372, delta=0.01)
+        self.assertAlmostEqual(heavy["overshoot"], 0.046, delta=0.005)
+        self.assertGreater(light["crossings"], heavy["crossings"])
+
+    def test_bad_input_fails(self):
+        time, values = second_order_step(0.5, 0.0, 0.1)
+        with self.assertRaises(SettlingError):
+            settle.step_shape(time, values, 50e-9, 400e-9, 0.0)
+        with self.assertRaises(SettlingError):
+            settle.step_shape(time, values, 50e-9, 500e-9, 2.3e-9)
+        with self.assertRaises(SettlingError):
+            settle.step_shape(time, numpy.zeros_like(values), 50e-9, 400e-9, 2.3e-9)
+        values[100] = numpy.nan
+        with self.assertRaises(SettlingError):
+            settle.step_shape(time, values, 50e-9, 400e-9, 2.3e-9)

@@ -10,13 +10,14 @@ Each note is a failure that a simulation showed on the way, with its cause and i
 - With the nfet current from the reference, the fixed share of the pfet replica current (MNF) left the output loop at the end of its range at ff_hot (gm_out 0.85 V against VCM 0.56 V). MPR runs at about 0.8 V Vsd against 1.3 V for MP at ff_hot, so at L = 0.15 um the replica ratio drifts with corner. MNF now carries about a tenth of the MPR current and MNC the rest.
 - RP of 40 kohm with the 15 pF CP put a pole at 265 kHz, at the loop crossover, and left 21 to 36 deg of margin. RP is now 0.76 kohm, whose noise at RF is divided by the 24 ohm of CP and adds under 0.5 % to the input noise.
 - With CC from ctrl to ground, ctrl slewed at 0.1 V/us after a 2 us supply ramp and the output took 8 us to settle at ss_cold. CC now returns to nref, which rises with the bias. In the powerup deck gm_out is within 5 mV of VCM 3.9 us after the start of the 2 us ramp.
+- The output loop kept 48.7 deg at ss_cold but 44.7 deg at ss_cold with a 1.89 V supply (crossed-corner record), with its crossover at 0.56 MHz. There the auxiliary TIAs' input capacitors, seen through the switches, put a second pole on gm_out, and the loop with the LO low kept 59 deg. CC is now 27 pF, which gives 58.5 deg at ss_cold and 57 deg at ss_cold with 1.89 V (loops bench).
 - The loop amplifier's offset reached 11 mV in eight mismatch samples with a 2 um x 4 um pair (5.3 mV in the first cut, whose output stage was smaller). The pair and mirror are now 8 um x 8 um, and gm_out lies within -2.6 and +1.3 mV of VCM over ten samples (gm_block bench).
 - The coupling capacitors were 2.5 and 3.8 pF, so the gate divider cost 5 % of gm. CN and CP are now 15 pF each.
 
 ## Switches
 
 - The noise bench read the auxiliary switch from the whole test current, part of which flowed into its own 1 kohm and 100 pF load. Measured with the current into the switch alone, the first cut's five unit quads gave 4.2 ohm at tt and 6.9 ohm at ss_cold, over the 6 ohm budget. The auxiliary quad is now a cell of its own (mixer_quad_aux, 540 um a switch), 3.1 ohm at tt and 5.1 ohm at ss_cold, and the noise bench loads the node with 1 Mohm only.
-- The main switch read 34.5 ohm at ss_cold, because VCM rises to 0.646 V there. It is now 84 um (20.2 ohm at tt, 32.8 ohm at ss_cold).
+- The main switch read 34.5 ohm at ss_cold, because VCM then rose to 0.646 V there. It is now 84 um. With VCM at a third of VDD it gives 19.6 ohm at tt and 23.3 ohm at ss_cold, and the auxiliary switch 3.0 and 3.6 ohm (gm_block bench).
 
 ## Start of the LO
 
@@ -33,9 +34,10 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 | ota_summer | 2 nV/sqrt(Hz) | 0.81 mA | 0.45 mA | 0.1 V a side at the blocker into Csf and Rsf |
 
 - A pair with its drains straight on degenerated loads gave 54 dB, because pfet_01v8_lvt at L = 0.5 um has a gm/gds near 8. A pfet cascode on the pair raised the gain above 70 dB at tt. It had room only once the pair's body went to vdd, which raises its Vsg by about 0.15 V.
-- nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.35 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
+- nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.27 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
 - With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test of each OTA alone).
-- The power-up bench read 31.9 mV of output common-mode error at ff_hot in the sign-off run, over the 30 mV row. The CMFB pair of each OTA sat off balance (23.3 against 18.7 uA in the main OTA at ff_hot, 22.1 against 18.4 at tt and 18.5 against 19.6 at ss_cold): the CMFB devices carry 20 % of the first-stage load, so a tracking error of a few per cent between the pair's current and the fixed loads reaches their share five times over. Devices at L = 2 in the CMFB mirror took it to 24.2 mV but put a pole on the cmfb node and left the main TIA's common-mode loop 34 deg at ss_cold. The CMFB tail is now set so that the pair balances near tt (42 uA in the main OTA, 43 uA in the summer's, 40 uA in the auxiliary one), and the error is 6.3, 14.6 and 18.3 mV at tt, ss_cold and ff_hot with the common-mode margins unchanged (powerup and loops benches).
+- The power-up bench read 31.9 mV of output common-mode error at ff_hot in the sign-off run, over the 30 mV row. Each OTA's CMFB pair sat off balance (23.3 against 18.7 uA in the main OTA at ff_hot, 18.5 against 19.6 uA at ss_cold), because the CMFB devices carry only 20 % of the first-stage load and so see five times the few per cent by which the pair current and the fixed loads track apart. CMFB mirror devices at L = 2 cut the error to 24.2 mV but put a pole on the cmfb node and left the main TIA's common-mode loop 34 deg at ss_cold. The CMFB tail is instead set so that its pair balances between ss_cold and ff_hot (40, 40 and 41 uA in the main, auxiliary and summer OTAs), and the error is 7.1, 14.9 and 5.9 mV at tt, ss_cold and ff_hot and at most 22.6 mV at the crossed corners (powerup bench).
+- At ff with the resistors high (crossed-corner record) every output common mode sat 95 to 390 mV off and the auxiliary TIA's loop had no DC gain. VCM was then 20 uA into a 30 kohm res_high_po, so it rose to 0.745 V with the resistors, and the 0.35 V of load degeneration rose to about 0.44 V. The summer's loads lost their Vds (0.11 V against a Vdsat of 0.14 V) and every CMFB pair went into triode (24 to 68 mV of Vds). VCM is now a third of VDD from three like resistors (0.57 to 0.63 V at any resistor corner), and the degeneration is 0.27 V at tt, with the load replica's drain resistor scaled with it. That corner now keeps 66 deg or more in every common-mode loop and 17.8 mV of common-mode error. The OTAs' input noise at tt rose to 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) against their budgets of 1.5, 3 and 2 (baseband bench).
 - A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
 - The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
 - The summer OTA gave 58.2 dB at ff_hot, where its cascode had 0.155 V of Vds against a Vdsat of 0.136 V. Its output devices are nfet_01v8_lvt, which lowers the first-stage output to 0.53 V, and its loads are twice as wide (Vdsat 0.135 V). It gives 63.3 dB at ff_hot (baseband bench).
@@ -46,6 +48,12 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 - With the switches open, g carries only Cg and the main TIA's loop had 47 deg at tt. 26 ohm between g and the OTA input adds a zero near 34 MHz, which gave 64 deg at tt and 55.7 deg at ff_hot. That loop crosses above the Rf Cf zero, where its phase still rises with frequency, so more gain-bandwidth buys margin. The main OTA's Miller capacitors are 5.5 pF (291 MHz at tt), and the loop keeps 60.5 deg at ff_hot (loops bench).
 - The main TIA's input sees about 380 ohm beside Cg, the auxiliary TIA's about 1 kohm beside Ca, and that difference alone put the paths 3 deg apart at 1 MHz. A resistor between Ca and the auxiliary OTA makes up their first-order terms. It is 19 ohm with the faster main OTA, and with Rf Cf equal in both TIAs the paths are within 0.1 deg at 1 MHz at every corner (baseband bench).
 - With Csf 34.6 pF the test levels settled to 1 % in 305 ns at ss_cold (block test). Csf is 29 pF, a pole at 5.5 MHz at tt.
+
+## Settling with the LO running
+
+The loops bench reads each phase margin with the LO static. With the LO running, each TIA and the summer were stepped by the test current's polarity and by a code step from 0 to 63 (loop_steps record at tt and ff_hot, doc/loop_steps.md). After a running average over one LO period, the largest overshoot is 1.8 % (main TIA), 1.0 % (auxiliary TIA) and 0.2 % (summer) at tt, and 2.9 %, 2.7 % and 0.6 % at ff_hot. The main TIA at ff_hot, with the least margin of the three (60 deg), passes its settled value twice by more than 1 % of its step before it settles. No loop rings on (figure below).
+
+![Steps with the LO running](loop_steps.png)
 
 ## Power
 
@@ -96,7 +104,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 - ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The selfcal deck sets xtrtol = 7.
 - LO pulses made eight breakpoints in every LO cycle, and the clock four. The bench LO and clock are tanh-shaped pulses with about 50 ps edges, which have no breakpoints.
 - With two LO phases at half swing at t = 0 the operating point left the transconductor output at 0.36 V. lo0 is centred on t = 0, so the operating point sees the static LO state.
-- The noise bench first returned its terminations to VCM, a 30 kohm node, and read 16 mS instead of 45 mS. Its terminations return to a buffered copy of VCM.
+- The noise bench first returned its terminations to VCM, then a 30 kohm node, and read 16 mS instead of 45 mS. Its terminations return to a buffered copy of VCM.
 - `signoff sim` starts the ten mismatch samples of a row at once unless `--samples 0` is given, and two runs of one bench need their own `--out`.
 - ngspice lower-cases the file name in the d_cosim model line, so the benches copy the built controller beside the deck under a lower-case name.
 
