@@ -38,9 +38,13 @@ def run_bench(config, bench, corner, lock=threading.Lock()):
     process.returncode = os.waitstatus_to_exitcode(status)
     minutes = (usage.ru_utime + usage.ru_stime) / 60
     folder = ROOT / "build" / "signoff" / f"{stem}.sim.{bench}" / "spec" / bench / corner
+    # a command bench's figures are what it printed itself; a deck's are in
+    # its run and its post script
+    names = ["command.log"] if (folder / "command.log").is_file() else ["run.log", "post.log"]
     figures = {}
-    for path in sorted(folder.glob("*.log")):
-        figures.update(spice.parse_values(path.read_text()))
+    for name in names:
+        if (folder / name).is_file():
+            figures.update(spice.parse_values((folder / name).read_text()))
     lines = [line for line in log.read_text().splitlines() if line.strip()]
     failure = None
     if process.returncode != 0:

@@ -51,7 +51,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 
 ## Settling with the LO running
 
-The loops bench reads each phase margin with the LO static. With the LO running, each TIA and the summer were stepped by the test current's polarity and by a code step from 0 to 63 (loop_steps record at tt and ff_hot, doc/loop_steps.md). After a running average over one LO period, the largest overshoot is 1.8 % (main TIA), 1.0 % (auxiliary TIA) and 0.2 % (summer) at tt, and 2.9 %, 2.7 % and 0.6 % at ff_hot. The main TIA at ff_hot, with the least margin of the three (60 deg), passes its settled value twice by more than 1 % of its step before it settles. No loop rings on (figure below).
+The loops bench reads each phase margin with the LO static. With the LO running, each TIA and the summer were stepped by the test current's polarity and by a code step from 0 to 63 (loop_steps record at tt and ff_hot, doc/loop_steps.md). After a running average over one LO period, the largest overshoot is 1.6 % (main TIA), 1.5 % (auxiliary TIA) and 0.3 % (summer) at tt, and 3.4 %, 2.1 % and 1.5 % at ff_hot. No loop swings back by more than 1 % of its step after its first overshoot, so none rings.
 
 ![Steps with the LO running](loop_steps.png)
 
@@ -81,6 +81,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 ## Blocker
 
 - At block level the new transconductor's gm expands under a -10 dBm blocker 20 MHz away: the 2 MHz tone rises by 0.7 dB at tt and 2.2 dB at ss_cold, against 0.1 and 0.7 dB for the first cut (reltol 1e-4 runs of the transconductor with its quad and stand-ins for both TIAs). The wider devices run at 7 to 9 uA/um, in moderate inversion, where a class-AB stage's gain grows with a large signal. At reltol 1e-3 the same decks read anything from +4.7 to -19 dB.
+- In the whole receiver at tt the blocker raises the 2 MHz output by 0.24 dB 20 MHz above the LO and 0.13 dB below it at the CI setting, and by 0.39 and 0.16 dB at reltol 1e-4 (convergence record), so the drop is negative and small. We take the rise to be the transconductor's expansion above, which reaches the output through the auxiliary path; the main path alone under the blocker was not run.
 
 ## Benches
 
