@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(ant_s) v(ant)
-* the accuracy of every receiver transient (design notes, Benches)
+* trapezoidal at reltol 2e-3; the convergence record does not cover this deck
 option reltol=2e-3
 tran 10p 1.4u 0 100p
 wrdata s11.txt v(ant_s) v(ant)

@@ -57,7 +57,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 
 ## Power
 
-- The receiver draws 33.3 mW at tt (power bench), over the plan's 32 mW and inside the specification's 35 mW. The transconductor takes 6.6 mW, the main TIAs 9.7, the auxiliary TIAs 10.2 and the summers 6.7. Under a -10 dBm blocker 20 MHz away every class-A output stage already works near its limit: the summer's output devices reach cut-off at tt and ff_hot, the main stage keeps 1.3 times its 20 MHz peak at tt and 1.1 times at ff_hot, and the auxiliary stage 1.3 times. Only the auxiliary pair had room under its noise target, and at 0.42 mA it saved 0.37 mW. The remaining 1.3 mW needs output stages whose peak current exceeds their rest current (class AB), or less blocker current reaching the OTAs.
+- The receiver draws 33.1 mW at tt (power bench in the clean-clone run of 20 December), over the plan's 32 mW and inside the specification's 35 mW. The transconductor takes 6.45 mW, the main TIAs 9.66, the auxiliary TIAs 10.18 and the summers 6.70. Under a -10 dBm blocker 20 MHz away every class-A output stage already works near its limit: the summer's output devices reach cut-off at tt and ff_hot, the main stage keeps 1.3 times its 20 MHz peak at tt and 1.1 times at ff_hot, and the auxiliary stage 1.3 times. Only the auxiliary pair had room under its noise target, and at 0.42 mA it saved 0.37 mW. The remaining 1.1 mW needs output stages whose peak current exceeds their rest current (class AB), or less blocker current reaching the OTAs.
 - The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
@@ -102,6 +102,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - At the first cut's setting the transconductor's block decks under a blocker read from +4.7 to -19 dB for the same tone, so blocker runs need the same care.
 - The first cut's receiver found no operating point by Newton, gmin or source stepping at ss_cold, even with the comparator and the CDS sampler taken out, and fell back to a transient operating point in the s11 deck. The low-noise receiver converges by gmin stepping at ss_cold and ff_hot, and every run now fails on a transient operating point, plain decks through their post script.
 - On the trim schedule at tt (1.18 us, gear at reltol 1e-3) the KLU solver took 179 s against 212 s for the default solver, with the same 54,700 time points, and moved no test level by more than 1.3 mV. A 200 ps step limit saved nothing (the LO edges set the step, about 31 ps on average, and a third of the steps are rejected), and looser abstol and vntol saved 3 %. Every receiver transient uses KLU; the convergence record holds its figures against reltol 1e-4.
+- The clean-clone run of 20 December took 69.6 minutes on 8 cores and 454 CPU minutes, against the plan's 65 minutes and 500 CPU minutes. Putting the selfcal bench first in the configuration did not move it forward, because signoff starts the runs in the order of the rows. The last selfcal run (ff_hot, 30 minutes) started 41 minutes in, once a noise or blocker run ended, and ran alone for its last 10 minutes.
 - ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The selfcal deck sets xtrtol = 7.
 - LO pulses made eight breakpoints in every LO cycle, and the clock four. The bench LO and clock are tanh-shaped pulses with about 50 ps edges, which have no breakpoints.
 - With two LO phases at half swing at t = 0 the operating point left the transconductor output at 0.36 V. lo0 is centred on t = 0, so the operating point sees the static LO state.
