@@ -37,7 +37,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 - nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.27 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
 - With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test of each OTA alone).
 - The power-up bench read 31.9 mV of output common-mode error at ff_hot in the sign-off run, over the 30 mV row. Each OTA's CMFB pair sat off balance (23.3 against 18.7 uA in the main OTA at ff_hot, 18.5 against 19.6 uA at ss_cold), because the CMFB devices carry only 20 % of the first-stage load and so see five times the few per cent by which the pair current and the fixed loads track apart. CMFB mirror devices at L = 2 cut the error to 24.2 mV but put a pole on the cmfb node and left the main TIA's common-mode loop 34 deg at ss_cold. The CMFB tail is instead set so that its pair balances between ss_cold and ff_hot (40, 40 and 41 uA in the main, auxiliary and summer OTAs), and the error is 7.1, 14.9 and 5.9 mV at tt, ss_cold and ff_hot and at most 22.6 mV at the crossed corners (powerup bench).
-- At ff with the resistors high (crossed-corner record) every output common mode sat 95 to 390 mV off and the auxiliary TIA's loop had no DC gain. VCM was then 20 uA into a 30 kohm res_high_po, so it rose to 0.745 V with the resistors, and the 0.35 V of load degeneration rose to about 0.44 V. The summer's loads lost their Vds (0.11 V against a Vdsat of 0.14 V) and every CMFB pair went into triode (24 to 68 mV of Vds). VCM is now a third of VDD from three like resistors (0.57 to 0.63 V at any resistor corner), and the degeneration is 0.27 V at tt, with the load replica's drain resistor scaled with it. That corner now keeps 66 deg or more in every common-mode loop and 17.8 mV of common-mode error. The OTAs' input noise at tt rose to 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) against their budgets of 1.5, 3 and 2 (baseband bench).
+- At ff with the resistors high (crossed-corner record) every output common mode sat 95 to 390 mV off and the auxiliary TIA's loop had no DC gain. VCM was then 20 uA into a 30 kohm res_high_po, so it rose to 0.745 V with the resistors, and the 0.35 V of load degeneration rose to about 0.44 V. The summer's loads lost their Vds (0.11 V against a Vdsat of 0.14 V) and every CMFB pair went into triode (24 to 68 mV of Vds). VCM is now a third of VDD from three like resistors (0.57 to 0.63 V at any resistor corner), and the degeneration is 0.27 V at tt, with the load replica's drain resistor scaled with it. That corner now keeps 64.5 deg or more in every common-mode loop and 11.1 mV of common-mode error (crossed-corner record). The OTAs' input noise at tt rose to 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) against their budgets of 1.5, 3 and 2 (baseband bench).
 - A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
 - The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
 - The summer OTA gave 58.2 dB at ff_hot, where its cascode had 0.155 V of Vds against a Vdsat of 0.136 V. Its output devices are nfet_01v8_lvt, which lowers the first-stage output to 0.53 V, and its loads are twice as wide (Vdsat 0.135 V). It gives 63.3 dB at ff_hot (baseband bench).
