@@ -23,7 +23,7 @@ Figures are from one `.ci/run` on a clean clone of commit a51db84 on 20 December
 | test residual at the trimmed code (dB) | at most -20 | -42.4 (code 37) | -41.2 (code 43) | -73.2 (code 31) | met at the two-point trim's code; the rows ask for the model's search, which is pending |
 | test residual, ten mismatch samples at tt (dB) | at most -20 | -41.5 worst | | | as above |
 | estimated noise figure at 1 MHz (dB) | at most 5 | 3.84 | 3.71 | 3.94 | met; the stretch of 3.5 dB at tt is missed |
-| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | -0.13 | -0.68 | 0.68 | met (a negative drop is a rise of the gain) |
+| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | -0.13 | -0.68 | 0.68 | met (a negative drop is a rise of the gain), read 0.4 to 1.4 us after the blocker starts, where the blocked gain still drifts (design notes, Blocker) |
 | supply power (mW) | at most 35 | 33.1 | | | met; the plan's 32 mW is missed |
 | self-calibration from reset, residual at the loop's code (dB) | at most -20 | -53.2 (code 36) | -40.4 (code 41) | -42.2 (code 31) | met; done rises 8.94 us after reset |
 | phase margin, worst differential loop (deg) | at least 55 | 69.5 | 79.1 | 60.9 | met |
