@@ -58,7 +58,7 @@ test-cal-loop: build/cells/cds_sampler.spice build/cells/strongarm.spice control
 
 # RECORDS
 # Sweeps too long for CI, written to doc/ with the commit that made them.
-.PHONY: convergence crossed loop_steps
+.PHONY: convergence crossed loop_steps blocker_drift
 
 convergence: all
 	python3 records/record.py convergence
@@ -70,3 +70,6 @@ crossed: all
 loop_steps: all
 	python3 -m pip install --quiet --disable-pip-version-check -r records/requirements.txt
 	python3 records/record.py loop_steps
+
+blocker_drift: all
+	signoff sim records/blocker_drift.toml blocker_drift --samples 0

@@ -23,7 +23,7 @@ Figures are from one `.ci/run` on a clean clone of commit a51db84 on 20 December
 | test residual at the trimmed code (dB) | at most -20 | -42.4 (code 37) | -41.2 (code 43) | -73.2 (code 31) | met at the two-point trim's code; the rows ask for the model's search, which is pending |
 | test residual, ten mismatch samples at tt (dB) | at most -20 | -41.5 worst | | | as above |
 | estimated noise figure at 1 MHz (dB) | at most 5 | 3.84 | 3.71 | 3.94 | met; the stretch of 3.5 dB at tt is missed |
-| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | -0.13 | -0.68 | 0.68 | met (a negative drop is a rise of the gain), read 0.4 to 1.4 us after the blocker starts, where the blocked gain still drifts (design notes, Blocker) |
+| gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | -0.13 | -0.68 | 0.68 | met as the bench reads it, over 0.4 to 1.4 us (a negative drop is a rise of the gain); held for 5 us the reading wanders, up to 1.04 dB at ff_hot (design notes, Blocker) |
 | supply power (mW) | at most 35 | 33.1 | | | met; the plan's 32 mW is missed |
 | self-calibration from reset, residual at the loop's code (dB) | at most -20 | -53.2 (code 36) | -40.4 (code 41) | -42.2 (code 31) | met; done rises 8.94 us after reset |
 | phase margin, worst differential loop (deg) | at least 55 | 69.5 | 79.1 | 60.9 | met |
@@ -55,13 +55,14 @@ The power bench counts each block at tt while receiving: the transconductor 6.45
 
 ### Records
 
-Three records are made outside CI, each by a make target that writes its table to doc/ on the schematic:
+Four records are made outside CI by make targets, on the schematic:
 
 | Record | Result |
 |---|---|
 | `make convergence` (doc/convergence.md) | at tt, the trim's code and both responses, the residual, the conversion gain and the blocker drop at the CI setting and at reltol 1e-4 agree within 2 % (0.2 dB, one code); every figure agrees |
 | `make crossed` (doc/crossed.md) | each block's shortest bench at ss_cold with 1.89 V, ff_hot with 1.71 V, ss_cold with the resistors and capacitors low and ff_hot with them high; every bench ran and no row was missed, after two fixes (design notes) |
 | `make loop_steps` (doc/loop_steps.md) | each TIA and the summer stepped with the LO running at tt and ff_hot; at most 3.4 % overshoot and no ringing |
+| `make blocker_drift` (figures in the design notes) | the blocker bench's tones held for 5 us, the drop read in windows every 0.5 us; it wanders between -1.77 and 1.04 dB over the corners |
 
 ## Use
 
@@ -97,6 +98,7 @@ The kit is sky130A under `PDK_ROOT` (default /opt/pdk). The project needs ngspic
 | `make convergence` | the convergence record |
 | `make crossed` | the crossed-corner record |
 | `make loop_steps` | the record of each loop's steps with the LO running |
+| `make blocker_drift` | the blocker's tones held for 5 us at tt, ss_cold and ff_hot |
 
 `make` alone netlists the xschem cells into `build/cells/` and compiles the controller for ngspice into `build/rtl/`.
 

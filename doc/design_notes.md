@@ -81,8 +81,8 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 ## Blocker
 
 - At block level the new transconductor's gm expands under a -10 dBm blocker 20 MHz away: the 2 MHz tone rises by 0.7 dB at tt and 2.2 dB at ss_cold, against 0.1 and 0.7 dB for the first cut (reltol 1e-4 runs of the transconductor with its quad and stand-ins for both TIAs). The wider devices run at 7 to 9 uA/um, in moderate inversion, where a class-AB stage's gain grows with a large signal. At reltol 1e-3 the same decks read anything from +4.7 to -19 dB.
-- In the whole receiver at tt the blocker raises the 2 MHz output by 0.24 dB 20 MHz above the LO and 0.13 dB below it at the CI setting, and by 0.39 and 0.16 dB at reltol 1e-4 (convergence record), so the drop is negative and small. We take the rise to be the transconductor's expansion above, which reaches the output through the auxiliary path; the main path alone under the blocker was not run.
-- The blocker bench reads the gain 0.4 to 1.4 us after the blocker starts, and the blocked gain has not settled there. Over successive half-microsecond windows of the clean-clone run's blocker waveforms, the 2 MHz output under the blocker 20 MHz below the LO rises against the clean run's by 0.08, 0.23 and 0.59 dB at tt, and falls by 0.44, 0.45 and 0.62 dB at ff_hot. Read over 0.4 to 0.9 us alone, the row gave 0.19 dB at tt instead of -0.13 dB. The drift is slower than the baseband's settling, so it is likely the transconductor's bias loop and coupling capacitors answering the blocker's rectified current. The row's figure is therefore not a steady-state one, and a blocker run several microseconds long is still to be made.
+- In the whole receiver at tt the blocker raises the 2 MHz output by 0.24 dB 20 MHz above the LO and 0.13 dB below it at the CI setting, and by 0.39 and 0.16 dB at reltol 1e-4 (convergence record), so the bench's drop is negative and small there; the next note shows that this reading is not a settled one. We take the rise to be the transconductor's expansion above, which reaches the output through the auxiliary path; the main path alone under the blocker was not run.
+- The blocker bench reads the gain over 0.4 to 1.4 us after the tones start, and that reading is not a settled one. With the tones held for 5 us and the drop read over 1 us windows every 0.5 us (blocker_drift record, `make blocker_drift`), the drop ranges over -0.76 to 0.13 dB at tt, -1.77 to 0.25 dB at ss_cold and 0.04 to 1.04 dB at ff_hot, and it wanders rather than settles. The clean gain alone moves by up to 0.18 dB between windows at tt. One window at ff_hot (3.9 to 4.9 us, blocker below the LO) is over the 1 dB row. The wander is not traced yet. The summer's output stage reaches cut-off under the blocker (Power), so distortion of the blocker at the summer output is the first suspect.
 
 ## Benches
 
