@@ -6,12 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import gain  # noqa: E402
+from blocker import BLOCKER_DBM, OFFSET  # noqa: E402
 import measure  # noqa: E402
 import receiver  # noqa: E402
 import spice  # noqa: E402
 
-BLOCKER_DBM = -10
-OFFSET = 20e6
 HOLD = 5e-6
 STRIDE = 0.5e-6
 

@@ -23,6 +23,12 @@ class RecordError(RuntimeError):
 
 
 # RUNS
+def run_folder(config, bench, corner):
+    """Where `signoff sim` leaves one bench's run at one corner for run_bench."""
+    return (ROOT / "build" / "signoff" / f"{config.stem}_{corner}_{bench}.sim.{bench}"
+            / "spec" / bench / corner)
+
+
 def run_bench(config, bench, corner, lock=threading.Lock()):
     """One bench at one corner in a folder of its own. Returns its figures,
     its CPU minutes and, where it failed, the reason."""
@@ -37,7 +43,7 @@ def run_bench(config, bench, corner, lock=threading.Lock()):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     minutes = (usage.ru_utime + usage.ru_stime) / 60
-    folder = ROOT / "build" / "signoff" / f"{stem}.sim.{bench}" / "spec" / bench / corner
+    folder = run_folder(config, bench, corner)
     # a command bench's figures are what it printed itself; a deck's are in
     # its run and its post script
     names = ["command.log"] if (folder / "command.log").is_file() else ["run.log", "post.log"]
@@ -194,8 +200,7 @@ def plot_loop_steps(config):
 
     figure, axes = pyplot.subplots(len(LOOPS), 1, figsize=(7, 6), sharex=True)
     for corner in LOOP_STEP_CORNERS:
-        folder = (ROOT / "build" / "signoff" / f"{config.stem}_{corner}_loop_steps.sim.loop_steps"
-                  / "spec" / "loop_steps" / corner)
+        folder = run_folder(config, "loop_steps", corner)
         columns = spice.read_columns(folder / "loop_steps.txt", [column for column, _ in LOOPS])
         for axis, (column, title) in zip(axes, LOOPS):
             axis.plot(1e9 * columns["time"], 1e3 * columns[column], linewidth=0.5, label=corner)
