@@ -11,8 +11,10 @@ SETTLE = 0.4e-6
 WINDOW = 1e-6
 
 
-def tone_gain(code, name="gain", blocker=None, phase=0):
-    """Gain from the RF pin to the differential I output at a 2 MHz IF."""
+def tone_gain(code, name="gain", blocker=None, phase=0, settle=SETTLE, window=WINDOW,
+              step=receiver.STEP_LIMIT):
+    """Gain from the RF pin to the differential I output at a 2 MHz IF,
+    read over one window after the tones start."""
     amplitude = receiver.dbm_to_peak(LEVEL_DBM)
     sources = [f"vant ant_s ant_b sin(0 {amplitude:.6e} {RF:.8e})"]
     if blocker is None:
@@ -32,7 +34,7 @@ def tone_gain(code, name="gain", blocker=None, phase=0):
         "set wr_vecnames",
         "option numdgt=9",
         "save v(rf) v(out_ip) v(out_in) v(xrx.xcore.gm_out)",
-        receiver.transient(SETTLE + WINDOW),
+        receiver.transient(settle + window, step),
         "let out_i = v(out_ip) - v(out_in)",
         "let pin = v(rf)",
         "let gm_out = v(xrx.xcore.gm_out)",
@@ -42,8 +44,8 @@ def tone_gain(code, name="gain", blocker=None, phase=0):
     spice.run(name, spice.deck(f"{name} conversion gain", body))
     columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i", "pin", "gm_out"])
     time = columns["time"]
-    output = measure.phasor(time, columns["out_i"], IF, SETTLE, SETTLE + WINDOW)
-    pin = measure.phasor(time, columns["pin"], RF, SETTLE, SETTLE + WINDOW)
+    output = measure.phasor(time, columns["out_i"], IF, settle, settle + window)
+    pin = measure.phasor(time, columns["pin"], RF, settle, settle + window)
     return 20 * math.log10(abs(output) / abs(pin)), columns
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import gain  # noqa: E402
-from blocker import BLOCKER_DBM, OFFSET  # noqa: E402
+from blocker import BLOCKER_DBM, OFFSET, STEP  # noqa: E402
 import measure  # noqa: E402
 import receiver  # noqa: E402
 import spice  # noqa: E402
@@ -30,14 +30,12 @@ def gains(columns):
 
 def main():
     code = receiver.trimmed_code()
-    # the bench's tone, held for HOLD in place of its 1.4 us
-    window = gain.WINDOW
-    gain.WINDOW = HOLD - gain.SETTLE
-    _, clean = gain.tone_gain(code, name="clean")
-    blocked = {label: gain.tone_gain(code, name=f"blocker_{label}", blocker=(BLOCKER_DBM, frequency))[1]
+    # the bench's tones, held for HOLD
+    hold = dict(settle=gain.SETTLE, window=HOLD - gain.SETTLE, step=STEP)
+    _, clean = gain.tone_gain(code, name="clean", **hold)
+    blocked = {label: gain.tone_gain(code, name=f"blocker_{label}", blocker=(BLOCKER_DBM, frequency), **hold)[1]
                for label, frequency in (("above", receiver.LO_FREQUENCY + OFFSET),
                                         ("below", receiver.LO_FREQUENCY - OFFSET))}
-    gain.WINDOW = window
     starts, reference = gains(clean)
     for label, columns in blocked.items():
         _, values = gains(columns)

@@ -81,8 +81,11 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 ## Blocker
 
 - At block level the new transconductor's gm expands under a -10 dBm blocker 20 MHz away: the 2 MHz tone rises by 0.7 dB at tt and 2.2 dB at ss_cold, against 0.1 and 0.7 dB for the first cut (reltol 1e-4 runs of the transconductor with its quad and stand-ins for both TIAs). The wider devices run at 7 to 9 uA/um, in moderate inversion, where a class-AB stage's gain grows with a large signal. At reltol 1e-3 the same decks read anything from +4.7 to -19 dB.
-- In the whole receiver at tt the blocker raises the 2 MHz output by 0.24 dB 20 MHz above the LO and 0.13 dB below it at the CI setting, and by 0.39 and 0.16 dB at reltol 1e-4 (convergence record), so the bench's drop is negative and small there; the next note shows that this reading is not a settled one. We take the rise to be the transconductor's expansion above, which reaches the output through the auxiliary path; the main path alone under the blocker was not run.
-- The blocker bench reads the gain over 0.4 to 1.4 us after the tones start, and that reading is not a settled one. With the tones held for 5 us and the drop read over 1 us windows every 0.5 us (blocker_drift record, `make blocker_drift`), the drop ranges over -0.76 to 0.13 dB at tt, -1.77 to 0.25 dB at ss_cold and 0.04 to 1.04 dB at ff_hot, and it wanders rather than settles. The clean gain alone moves by up to 0.18 dB between windows at tt. One window at ff_hot (3.9 to 4.9 us, blocker below the LO) is over the 1 dB row. The wander is not traced yet. The summer's output stage reaches cut-off under the blocker (Power), so distortion of the blocker at the summer output is the first suspect.
+- The blocker bench first read the gain over 0.4 to 1.4 us after the tones start, and that reading was not a settled one. Held for 5 us and read over 1 us windows (blocker_drift record at the 100 ps step limit), the drop wandered over -0.76 to 0.13 dB at tt, -1.77 to 0.25 dB at ss_cold and 0.04 to 1.04 dB at ff_hot. Two causes were found, one in the circuit and one in the bench.
+- As the blocker starts, the transconductor's output falls by 120 mV at tt and 170 mV at ss_cold (its devices rectify the swing), and its bias loop brings it back within about 1.5 us, with a small overshoot at ss_cold and a slow tail at ff_hot. The first window fell inside that recovery.
+- At the 100 ps step limit the blocker's swing at the switches leaves a broadband error at out_i, about 2.5 mV rms below 10 MHz against 0.9 mV without the blocker, which moved the 2 MHz reading by up to 0.4 dB from window to window. It falls to 0.19 mV with a 25 ps limit and to 0.07 mV at reltol 1e-4 with a 50 ps limit, and the gain at 25 ps is within 0.02 dB of the latter (hand runs of the bench's deck at tt, tones above the LO, held for 2.5 us). trtol = 1 at 100 ps gave 0.36 mV but took 16 minutes against 9 at 25 ps.
+- The blocker bench now runs its clean and blocked decks with a 25 ps step limit and reads the blocked gain over 1.5 to 2.5 us. At ss_cold and ff_hot that reading is within 0.06 dB of one taken a microsecond later (hand runs, 3.5 us). It also prints what is left of the transconductor's output shift over the window (gm_out_shift, 1.4 mV at tt).
+- Settled, the blocker raises the gain. At tt the tone above the LO gives 36.55 dB against 36.22 dB clean, a drop of -0.33 dB (blocker bench, hand run of 20 December). The rise is the transconductor's expansion of the first note, which reaches the output through the auxiliary path. It is largest at ss_cold, where the devices sit deepest in moderate inversion (about 0.9 dB in a hand run), and at ff_hot the gain falls by about 0.3 dB instead.
 
 ## Benches
 
