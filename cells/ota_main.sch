@@ -214,22 +214,22 @@ C {lab_pin.sym} 340 830 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 800 0 0 {name=l92 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 340 800 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {matched to M5} 280 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 800 0 0 {name=M7 W=1000 L=2 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 800 0 0 {name=M7 W=115 L=0.5 nf=23 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 830 0 0 {name=l94 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 770 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 800 0 0 {name=l96 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 620 800 0 0 {name=l96 sig_type=std_logic lab=pullup1}
 C {lab_pin.sym} 660 800 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {0.5 mA class-A pull-up, the peak output current} 600 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 800 0 0 {name=M8 W=1000 L=2 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {0.5 mA push-pull pull-up, gate AC-coupled to f1. At L = 0.5 the mirror gives 2.2 times the current of L = 2 per W/L, at every corner} 600 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 800 0 0 {name=M8 W=115 L=0.5 nf=23 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 830 0 0 {name=l98 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 770 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 800 0 0 {name=l100 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 940 800 0 0 {name=l100 sig_type=std_logic lab=pullup2}
 C {lab_pin.sym} 980 800 0 0 {name=l101 sig_type=std_logic lab=vdd}
 T {matched to M7} 920 850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 800 0 0 {name=RZ1 W=2.85 L=0.3 model=res_high_po spiceprefix=X mult=1}
@@ -250,6 +250,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 800 0 0 {name=CC2 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 2240 770 0 0 {name=l110 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 2240 830 0 0 {name=l111 sig_type=std_logic lab=outn}
 T {matched to CC1} 2200 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 800 0 0 {name=CU1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2560 770 0 0 {name=l149 sig_type=std_logic lab=pullup1}
+C {lab_pin.sym} 2560 830 0 0 {name=l150 sig_type=std_logic lab=f1}
+T {1.8 pF, six times the gate of M7. Corner near 190 kHz with RU1} 2520 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 800 0 0 {name=CU2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2880 770 0 0 {name=l151 sig_type=std_logic lab=pullup2}
+C {lab_pin.sym} 2880 830 0 0 {name=l152 sig_type=std_logic lab=f2}
+T {matched to CU1} 2840 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 800 0 0 {name=RU1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 770 0 0 {name=l153 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 3200 830 0 0 {name=l154 sig_type=std_logic lab=pullup1}
+C {lab_pin.sym} 3180 800 0 0 {name=l155 sig_type=std_logic lab=vss}
+T {400 kohm, DC gate bias of M7 from the mirror} 3160 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3520 800 0 0 {name=RU2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3520 770 0 0 {name=l156 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 3520 830 0 0 {name=l157 sig_type=std_logic lab=pullup2}
+C {lab_pin.sym} 3500 800 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {matched to RU1} 3480 850 0 0 0.15 0.15 {}
 T {COMMON-MODE FEEDBACK} 0 980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RS1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1070 0 0 {name=l112 sig_type=std_logic lab=outp}

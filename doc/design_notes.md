@@ -25,7 +25,7 @@ Each note is a failure that a simulation showed on the way, with its cause and i
 
 ## OTAs
 
-We budgeted each OTA from its noise target and its 20 MHz output current before sizing. A pfet_01v8_lvt pair at VCM reaches a gm/Id of only 16 to 17 in the kit, so the main pair needs 1.52 mA for 1.5 nV/sqrt(Hz). The output stages are class A, so each carries the peak current it must source.
+We budgeted each OTA from its noise target and its 20 MHz output current before sizing. A pfet_01v8_lvt pair at VCM reaches a gm/Id of only 16 to 17 in the kit, so the main pair needs 1.52 mA for 1.5 nV/sqrt(Hz). The output currents in the table are the 20 MHz peaks each stage must source. The first output stages were class A and carried them at rest; they are now class AB, and their rest currents are under Power.
 
 | OTA | Noise target | Pair | Output stage, each side | Reason for the output current |
 |---|---|---|---|---|
@@ -57,7 +57,12 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 
 ## Power
 
-- The receiver draws 33.1 mW at tt (power bench in the clean-clone run of 20 December), over the plan's 32 mW and inside the specification's 35 mW. The transconductor takes 6.45 mW, the main TIAs 9.66, the auxiliary TIAs 10.18 and the summers 6.70. Under a -10 dBm blocker 20 MHz away every class-A output stage already works near its limit: the summer's output devices reach cut-off at tt and ff_hot, the main stage keeps 1.3 times its 20 MHz peak at tt and 1.1 times at ff_hot, and the auxiliary stage 1.3 times. Only the auxiliary pair had room under its noise target, and at 0.42 mA it saved 0.37 mW. The remaining 1.1 mW needs output stages whose peak current exceeds their rest current (class AB), or less blocker current reaching the OTAs.
+- The receiver drew 33.1 mW at tt with class-A output stages (power bench in the clean-clone run of 20 December), over the plan's 32 mW and inside the specification's 35 mW. The transconductor takes 6.45 mW, the main TIAs 9.66, the auxiliary TIAs 10.18 and the summers 6.70. Under a -10 dBm blocker 20 MHz away every class-A output stage already works near its limit: the summer's output devices reach cut-off at tt and ff_hot, the main stage keeps 1.3 times its 20 MHz peak at tt and 1.1 times at ff_hot, and the auxiliary stage 1.3 times. Only the auxiliary pair had room under its noise target, and at 0.42 mA it saved 0.37 mW. The remaining 1.1 mW needs output stages whose peak current exceeds their rest current (class AB), or less blocker current reaching the OTAs.
+- Each OTA's pull-up M7 (M8) is now a push-pull device. Its gate follows f1 (f2), which also drives M5 (M6), through a 1.8 pF MIM capacitor CU1 (CU2), and takes its DC bias from `bias` through 400 kohm RU1 (RU2). The corner lies near 180 kHz in the auxiliary OTA and 190 kHz in the others at tt, well below the crossover of every OTA loop (1.66 MHz and up). At L = 2 the auxiliary pull-up had tens of pF of gate, so the pull-ups are now L = 0.5, with 0.26 to 0.43 pF of gate. At L = 0.5 the mirror from MB (L = 2) gives 2.2 times the current per W/L, 2.15 to 2.17 over tt, ss_cold and ff_hot, and the widths are set from that ratio.
+- The auxiliary stage now rests at 0.76 mA a side instead of 1.15 mA. The main stage keeps 0.51 mA and the summer 0.45 mA, and both gain linearity. The receiver draws 30.0 mW at tt (power bench): the transconductor takes 6.46 mW, the main TIAs 9.58, the auxiliary TIAs 7.33 and the summers 6.51.
+- Narrowing M5 with the rest current, which holds f1 where it was, cost the auxiliary OTA 3.6 dB of DC gain at ff_hot (64.2 to 60.6 dB) and left the main OTA at 59.9 dB with a 0.4 mA stage, under the 60 dB budget (baseband bench). Rf loads each output far more than the devices' own conductance, and below the coupling corner M5 alone drives it, so the loaded gain follows gm of M5. A pull-up at L = 1 gave back only 0.3 dB for three to five times the coupling capacitance. M5 keeps its class-A width in every OTA, which lowers f1 in the auxiliary OTA by 22 mV at tt, and the main stage keeps its current. The DC gain at ff_hot is now 61.6, 61.9 and 66.6 dB (main, auxiliary, summer), and 67.1, 67.1 and 70.1 dB at tt.
+- Under a -10 dBm blocker 20 MHz above the LO (a scratch transient of the receiver, I channel, read over 0.3 to 0.5 us), the auxiliary pull-up rises to 1.02, 1.04 and 1.06 mA at tt, ss_cold and ff_hot, 1.4 times its rest current, while M5 keeps at least 0.19, 0.19 and 0.15 mA. The class-A stage at 1.15 mA kept 0.28, 0.27 and 0.18 mA. The lowest M5 current of the main stage rose from 0.09, 0.16 and 0.04 mA to 0.22, 0.27 and 0.16 mA, and that of the summer from cut-off to 0.05, 0.09 and 0.03 mA. With the blocker 3.5 dB stronger at ff_hot, the class-A main and summer stages cut off and the auxiliary one kept 0.04 mA. The class-AB stages keep 0.06, 0.06 and 0.02 mA there, and the main stage sources 0.75 mA against the class-A stage's 0.51 mA.
+- With the class-AB stages every loop keeps its margin (loops bench). The worst differential loop has 68.1, 78.1 and 59.4 deg at tt, ss_cold and ff_hot (69.5, 79.1 and 60.9 deg before), the auxiliary TIA at ff_hot being the lowest, and the worst common-mode or bias loop 64.7, 58.5 and 65.4 deg. Every operating point converges without the transient fallback. The OTAs' input noise at tt is 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) as before, and the paths stay within 0.04 deg at 1 MHz (baseband bench). The common-mode error after the ramps is 5.3, 13.3 and 3.0 mV (powerup bench), and the test levels settle within 267 ns at ss_cold (settling bench).
 - The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
@@ -83,6 +88,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - At block level the new transconductor's gm expands under a -10 dBm blocker 20 MHz away: the 2 MHz tone rises by 0.7 dB at tt and 2.2 dB at ss_cold, against 0.1 and 0.7 dB for the first cut (reltol 1e-4 runs of the transconductor with its quad and stand-ins for both TIAs). The wider devices run at 7 to 9 uA/um, in moderate inversion, where a class-AB stage's gain grows with a large signal. At reltol 1e-3 the same decks read anything from +4.7 to -19 dB.
 - In the whole receiver at tt the blocker raises the 2 MHz output by 0.24 dB 20 MHz above the LO and 0.13 dB below it at the CI setting, and by 0.39 and 0.16 dB at reltol 1e-4 (convergence record), so the bench's drop is negative and small there; the next note shows that this reading is not a settled one. We take the rise to be the transconductor's expansion above, which reaches the output through the auxiliary path; the main path alone under the blocker was not run.
 - The blocker bench reads the gain over 0.4 to 1.4 us after the tones start, and that reading is not a settled one. With the tones held for 5 us and the drop read over 1 us windows every 0.5 us (blocker_drift record, `make blocker_drift`), the drop ranges over -0.76 to 0.13 dB at tt, -1.77 to 0.25 dB at ss_cold and 0.04 to 1.04 dB at ff_hot, and it wanders rather than settles. The clean gain alone moves by up to 0.18 dB between windows at tt. One window at ff_hot (3.9 to 4.9 us, blocker below the LO) is over the 1 dB row. The wander is not traced yet. The summer's output stage reaches cut-off under the blocker (Power), so distortion of the blocker at the summer output is the first suspect.
+- With the class-AB output stages the bench reads a drop of 0.74 dB at tt with the blocker below the LO (-0.32 dB above it) and 0.41 dB at ff_hot, against -0.13 dB at tt with the class-A stages in a run of the same bench. An earlier class-AB sizing, with the main stage at 0.4 mA and narrower M5, read 0.15 dB at tt and 0.11 dB at ff_hot. Both sizings keep every output device conducting under the blocker (Power), the summer's included. The class-A reading wanders over 0.9 dB at tt when the tones are held, so one run of the bench cannot tell a change of the stages from that wander. A blocker_drift record of the class-AB stages has not been run, and it would also test the first suspect above.
 
 ## Benches
 
