@@ -62,7 +62,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - The auxiliary stage now rests at 0.76 mA a side instead of 1.15 mA. The main stage keeps 0.51 mA and the summer 0.45 mA, and both gain linearity. The receiver draws 30.0 mW at tt (power bench): the transconductor takes 6.46 mW, the main TIAs 9.58, the auxiliary TIAs 7.33 and the summers 6.51.
 - Narrowing M5 with the rest current, which holds f1 where it was, cost the auxiliary OTA 3.6 dB of DC gain at ff_hot (64.2 to 60.6 dB) and left the main OTA at 59.9 dB with a 0.4 mA stage, under the 60 dB budget (baseband bench). Rf loads each output far more than the devices' own conductance, and below the coupling corner M5 alone drives it, so the loaded gain follows gm of M5. A pull-up at L = 1 gave back only 0.3 dB for three to five times the coupling capacitance. M5 keeps its class-A width in every OTA, which lowers f1 in the auxiliary OTA by 22 mV at tt, and the main stage keeps its current. The DC gain at ff_hot is now 61.6, 61.9 and 66.6 dB (main, auxiliary, summer), and 67.1, 67.1 and 70.1 dB at tt.
 - Under a -10 dBm blocker 20 MHz above the LO (a scratch transient of the receiver, I channel, read over 0.3 to 0.5 us), the auxiliary pull-up rises to 1.02, 1.04 and 1.06 mA at tt, ss_cold and ff_hot, 1.4 times its rest current, while M5 keeps at least 0.19, 0.19 and 0.15 mA. The class-A stage at 1.15 mA kept 0.28, 0.27 and 0.18 mA. The lowest M5 current of the main stage rose from 0.09, 0.16 and 0.04 mA to 0.22, 0.27 and 0.16 mA, and that of the summer from cut-off to 0.05, 0.09 and 0.03 mA. With the blocker 3.5 dB stronger at ff_hot, the class-A main and summer stages cut off and the auxiliary one kept 0.04 mA. The class-AB stages keep 0.06, 0.06 and 0.02 mA there, and the main stage sources 0.75 mA against the class-A stage's 0.51 mA.
-- With the class-AB stages every loop keeps its margin (loops bench). The worst differential loop has 68.1, 78.1 and 59.4 deg at tt, ss_cold and ff_hot (69.5, 79.1 and 60.9 deg before), the auxiliary TIA at ff_hot being the lowest, and the worst common-mode or bias loop 64.7, 58.5 and 65.4 deg. Every operating point converges without the transient fallback. The OTAs' input noise at tt is 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) as before, and the paths stay within 0.04 deg at 1 MHz (baseband bench). The common-mode error after the ramps is 5.3, 13.3 and 3.0 mV (powerup bench), and the test levels settle within 267 ns at ss_cold (settling bench).
+- With the class-AB stages every loop keeps its margin (loops bench). The worst differential loop has 68.1, 78.1 and 59.4 deg at tt, ss_cold and ff_hot (69.5, 79.1 and 60.9 deg before), the auxiliary TIA at ff_hot being the lowest, and the worst common-mode or bias loop 64.7, 58.5 and 65.4 deg. Every operating point converges without the transient fallback. The OTAs' input noise at tt is 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) as before, and the paths stay within 0.04 deg at 1 MHz (baseband bench). The estimated noise figure at tt is 3.84 dB at code 36, as with the class-A stages (noise bench). The common-mode error after the ramps is 5.3, 13.3 and 3.0 mV (powerup bench), and the test levels settle within 267 ns at ss_cold (settling bench).
 - The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
