@@ -147,6 +147,21 @@ def two_point_code(response_low, response_high, top=63):
     return int(min(max(round(exact), 0), top)), inside
 
 
+def response_moved(response, code, target, response_low, response_high, top=63):
+    """A response read at one code, moved along the two-point trim's line to
+    another code, so that two runs whose trims rounded to neighbouring codes
+    can be compared at the same one."""
+    for value in (response, response_low, response_high):
+        if not math.isfinite(value):
+            raise MeasurementError("response is not finite")
+    if response_low == response_high:
+        raise MeasurementError("equal responses at both ends give no slope")
+    for value in (code, target):
+        if value != int(value) or not 0 <= value <= top:
+            raise MeasurementError(f"code {value} is not a whole code from 0 to {top}")
+    return response + (target - code) * (response_high - response_low) / top
+
+
 def residual_db(response_code, response_disabled):
     if response_disabled == 0 or not math.isfinite(response_disabled):
         raise MeasurementError("no test response with the auxiliary path disabled")

@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 BUILD = ROOT / "build" / "records"
@@ -84,6 +85,24 @@ CONVERGENCE = [
 ]
 
 
+# A response at the trimmed code is compared at one code. Where the two
+# settings' trims round to neighbouring codes, the CI setting's response is
+# moved along its own trim line to the other's code.
+AT_CODE = {"response_code_mv": ("trim_code", "trim_response_code0_mv", "trim_response_code63_mv")}
+
+
+def at_same_code(name, coarse, fine):
+    """The CI setting's figure, at the reference run's code where it is a
+    response at the code, and a note when it was moved."""
+    if name not in AT_CODE:
+        return coarse[name], ""
+    code, low, high = AT_CODE[name]
+    if coarse[code] == fine[code]:
+        return coarse[name], ""
+    moved = measure.response_moved(coarse[name], int(coarse[code]), int(fine[code]), coarse[low], coarse[high])
+    return moved, f" (read at code {coarse[code]:.0f}, {coarse[name]:.5g}, moved to code {fine[code]:.0f})"
+
+
 def compare(reference, tight, kind, limit, figures):
     """Difference of two figures and whether it lies within its limit."""
     if not (math.isfinite(reference) and math.isfinite(tight)):
@@ -131,10 +150,11 @@ def convergence(parallel):
                          f"| | {limit_text(kind, limit)} | no: {coarse_failure or fine_failure or 'missing'} |")
             agree = False
             continue
-        difference, within = compare(coarse[name], fine[name], kind, limit, coarse)
+        value, note = at_same_code(name, coarse, fine)
+        difference, within = compare(value, fine[name], kind, limit, coarse)
         verdict = "" if within is None else ("yes" if within else "no")
         agree &= within is not False
-        lines.append(f"| {bench} | {name} | {coarse[name]:.5g} | {fine[name]:.5g} | {difference:+.3g} "
+        lines.append(f"| {bench} | {name} | {value:.5g}{note} | {fine[name]:.5g} | {difference:+.3g} "
                      f"| {limit_text(kind, limit)} | {verdict} |")
     minutes = {job: result[1] for job, result in results.items()}
     return lines, agree, minutes
@@ -233,7 +253,8 @@ RESULTS = {
 TITLES = {
     "convergence": ("Convergence record", convergence,
                     "Key figures at tt at the CI setting (gear integration at reltol 1e-3, KLU, "
-                    "100 ps step limit) and at reltol 1e-4 with trapezoidal integration, on the schematic."),
+                    "a 100 ps step limit and 25 ps in the blocker bench) and at reltol 1e-4 with "
+                    "trapezoidal integration and the same step limits, on the schematic."),
     "loop_steps": ("Loop steps with the LO running", loop_steps,
                    "Each TIA's and the summer's differential I output through test-current "
                    "flips and a code step across the range, with the LO running, on the schematic. "

@@ -153,6 +153,29 @@ class LevelDifference(unittest.TestCase):
             measure.level_difference(time, values[:-1], levels, 100e-9)
 
 
+class ResponseMoved(unittest.TestCase):
+    def test_one_code_up_and_down(self):
+        # a slope of 3.5 mV a code from -128.6 at code 0 to 91.9 at code 63
+        self.assertAlmostEqual(measure.response_moved(-4.2, 36, 37, -128.6, 91.9), -0.7)
+        self.assertAlmostEqual(measure.response_moved(-0.7, 37, 36, -128.6, 91.9), -4.2)
+
+    def test_falling_slope(self):
+        self.assertAlmostEqual(measure.response_moved(2.0, 10, 12, 63.0, 0.0), 0.0)
+
+    def test_same_code(self):
+        self.assertEqual(measure.response_moved(1.25, 20, 20, -1.0, 1.0), 1.25)
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            measure.response_moved(1.0, 36, 37, 5.0, 5.0)
+        with self.assertRaises(MeasurementError):
+            measure.response_moved(math.nan, 36, 37, -1.0, 1.0)
+        with self.assertRaises(MeasurementError):
+            measure.response_moved(1.0, 36.5, 37, -1.0, 1.0)
+        with self.assertRaises(MeasurementError):
+            measure.response_moved(1.0, 36, 64, -1.0, 1.0)
+
+
 class TwoPointCode(unittest.TestCase):
     def test_interpolates(self):
         self.assertEqual(measure.two_point_code(1.0, -0.5), (42, True))
