@@ -37,7 +37,7 @@ We budgeted each OTA from its noise target and its 20 MHz output current before 
 - nfet_01v8 has about ten times the flicker noise of nfet_01v8_lvt at 1 MHz in the kit's models. The loads are lvt devices with 0.27 V of degeneration, and flicker stays under 3 % of each OTA's noise at 1 MHz.
 - With the load replica and the CMFB diodes on resistors of their own, the output common mode sat 40 to 160 mV off. The replica and CMFB diode halves now sit on the loads' own source nodes, and the common-mode error is within 27 mV at every corner (block test of each OTA alone).
 - The power-up bench read 31.9 mV of output common-mode error at ff_hot in the sign-off run, over the 30 mV row. Each OTA's CMFB pair sat off balance (23.3 against 18.7 uA in the main OTA at ff_hot, 18.5 against 19.6 uA at ss_cold), because the CMFB devices carry only 20 % of the first-stage load and so see five times the few per cent by which the pair current and the fixed loads track apart. CMFB mirror devices at L = 2 cut the error to 24.2 mV but put a pole on the cmfb node and left the main TIA's common-mode loop 34 deg at ss_cold. The CMFB tail is instead set so that its pair balances between ss_cold and ff_hot (40, 40 and 41 uA in the main, auxiliary and summer OTAs), and the error is 7.1, 14.9 and 5.9 mV at tt, ss_cold and ff_hot and at most 22.6 mV at the crossed corners (powerup bench).
-- At ff with the resistors high (crossed-corner record) every output common mode sat 95 to 390 mV off and the auxiliary TIA's loop had no DC gain. VCM was then 20 uA into a 30 kohm res_high_po, so it rose to 0.745 V with the resistors, and the 0.35 V of load degeneration rose to about 0.44 V. The summer's loads lost their Vds (0.11 V against a Vdsat of 0.14 V) and every CMFB pair went into triode (24 to 68 mV of Vds). VCM is now a third of VDD from three like resistors (0.57 to 0.63 V at any resistor corner), and the degeneration is 0.27 V at tt, with the load replica's drain resistor scaled with it. That corner now keeps 64.5 deg or more in every common-mode loop and 11.1 mV of common-mode error (crossed-corner record). The OTAs' input noise at tt rose to 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) against their budgets of 1.5, 3 and 2 (baseband bench).
+- At ff with the resistors high (crossed-corner record) every output common mode sat 95 to 390 mV off and the auxiliary TIA's loop had no DC gain. VCM was then 20 uA into a 30 kohm res_high_po, so it rose to 0.745 V with the resistors, and the 0.35 V of load degeneration rose to about 0.44 V. The summer's loads lost their Vds (0.11 V against a Vdsat of 0.14 V) and every CMFB pair went into triode (24 to 68 mV of Vds). VCM is now a third of VDD from three like resistors (0.57 to 0.63 V at any resistor corner), and the degeneration is 0.27 V at tt, with the load replica's drain resistor scaled with it. With the class-A output stages that corner then kept 64.5 deg or more in every common-mode loop and 11.1 mV of common-mode error (crossed-corner record at commit 5f27a92). The OTAs' input noise at tt rose to 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) against their budgets of 1.5, 3 and 2 (baseband bench).
 - A degenerated CMFB diode put a 4 MHz pole on the cmfb node and left the common-mode loop about 20 deg. The diode halves are plain devices now.
 - The auxiliary TIA found an operating point with its outputs at 1.65 V at ss_cold, where the starved tail let the fixed loads win. The tail-dump devices are a quarter of the pair's width with their gates at 0.45 VDD.
 - The summer OTA gave 58.2 dB at ff_hot, where its cascode had 0.155 V of Vds against a Vdsat of 0.136 V. Its output devices are nfet_01v8_lvt, which lowers the first-stage output to 0.53 V, and its loads are twice as wide (Vdsat 0.135 V). It gives 63.3 dB at ff_hot (baseband bench).
@@ -63,6 +63,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - Narrowing M5 with the rest current, which holds f1 where it was, cost the auxiliary OTA 3.6 dB of DC gain at ff_hot (64.2 to 60.6 dB) and left the main OTA at 59.9 dB with a 0.4 mA stage, under the 60 dB budget (baseband bench). Rf loads each output far more than the devices' own conductance, and below the coupling corner M5 alone drives it, so the loaded gain follows gm of M5. A pull-up at L = 1 gave back only 0.3 dB for three to five times the coupling capacitance. M5 keeps its class-A width in every OTA, which lowers f1 in the auxiliary OTA by 22 mV at tt, and the main stage keeps its current. The DC gain at ff_hot is now 61.6, 61.9 and 66.6 dB (main, auxiliary, summer), and 67.1, 67.1 and 70.1 dB at tt.
 - Under a -10 dBm blocker 20 MHz above the LO (a scratch transient of the receiver, I channel, read over 0.3 to 0.5 us), the auxiliary pull-up rises to 1.02, 1.04 and 1.06 mA at tt, ss_cold and ff_hot, 1.4 times its rest current, while M5 keeps at least 0.19, 0.19 and 0.15 mA. The class-A stage at 1.15 mA kept 0.28, 0.27 and 0.18 mA. The lowest M5 current of the main stage rose from 0.09, 0.16 and 0.04 mA to 0.22, 0.27 and 0.16 mA, and that of the summer from cut-off to 0.05, 0.09 and 0.03 mA. With the blocker 3.5 dB stronger at ff_hot, the class-A main and summer stages cut off and the auxiliary one kept 0.04 mA. The class-AB stages keep 0.06, 0.06 and 0.02 mA there, and the main stage sources 0.75 mA against the class-A stage's 0.51 mA.
 - With the class-AB stages every loop keeps its margin (loops bench). The worst differential loop has 68.1, 78.1 and 59.4 deg at tt, ss_cold and ff_hot (69.5, 79.1 and 60.9 deg before), the auxiliary TIA at ff_hot being the lowest, and the worst common-mode or bias loop 64.7, 58.5 and 65.4 deg. Every operating point converges without the transient fallback. The OTAs' input noise at tt is 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) as before, and the paths stay within 0.04 deg at 1 MHz (baseband bench). The estimated noise figure at tt is 3.84 dB at code 36, as with the class-A stages (noise bench). The common-mode error after the ramps is 5.3, 13.3 and 3.0 mV (powerup bench), and the test levels settle within 267 ns at ss_cold (settling bench).
+- The crossed-corner record of the class-AB stages (commit f28522c) fails at ff_hot with the resistors and capacitors high. There the loops bench reads the auxiliary TIA's differential loop at -179 deg at 100 Hz, so the loop is no longer negative feedback at DC, while with the class-A stages every loop at that corner kept 64.5 deg or more. The operating point is not far off (outputs at 0.630 and 0.616 V, VCM 0.63 V), but f1 sits at 0.615 V over s1 at 0.340 V, which leaves the load M3 about 0.28 V of drain voltage at a gate drive of 0.62 V. We suspect that M3 is in triode and the first stage has lost its gain, because the lower rest current of the auxiliary stage with M5 at its class-A width lowered f1. It is not mended yet and is listed in `signoff/pending`.
 - The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
@@ -89,8 +90,9 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - The blocker bench first read the gain over 0.4 to 1.4 us after the tones start, and that reading was not a settled one. Held for 5 us and read over 1 us windows (blocker_drift record at the 100 ps step limit), the drop wandered over -0.76 to 0.13 dB at tt, -1.77 to 0.25 dB at ss_cold and 0.04 to 1.04 dB at ff_hot. Two causes were found, one in the circuit and one in the bench.
 - As the blocker starts, the transconductor's output falls by 120 mV at tt and 170 mV at ss_cold (its devices rectify the swing), and its bias loop brings it back within about 1.5 us, with a small overshoot at ss_cold and a slow tail at ff_hot. The first window fell inside that recovery.
 - At the 100 ps step limit the blocker's swing at the switches leaves a broadband error at out_i, about 2.5 mV rms below 10 MHz against 0.9 mV without the blocker, which moved the 2 MHz reading by up to 0.4 dB from window to window. It falls to 0.19 mV with a 25 ps limit and to 0.07 mV at reltol 1e-4 with a 50 ps limit, and the gain at 25 ps is within 0.02 dB of the latter (hand runs of the bench's deck at tt, tones above the LO, held for 2.5 us). trtol = 1 at 100 ps gave 0.36 mV but took 16 minutes against 9 at 25 ps.
-- The blocker bench now runs its clean and blocked decks with a 25 ps step limit and reads the blocked gain over 1.5 to 2.5 us. At ss_cold and ff_hot that reading is within 0.06 dB of one taken a microsecond later (hand runs, 3.5 us). It also prints what is left of the transconductor's output shift over the window (gm_out_shift, 1.4 mV at tt).
-- Settled, the blocker raises the gain. At tt the tone above the LO gives 36.55 dB against 36.22 dB clean, a drop of -0.33 dB (blocker bench, hand run of 20 December). The rise is the transconductor's expansion of the first note, which reaches the output through the auxiliary path. It is largest at ss_cold, where the devices sit deepest in moderate inversion (about 0.9 dB in a hand run), and at ff_hot the gain falls by about 0.3 dB instead.
+- The blocker bench now runs its clean and blocked decks with a 25 ps step limit and reads the blocked gain over 1.5 to 2.5 us. At ss_cold and ff_hot that reading is within 0.06 dB of one taken a microsecond later (hand runs, 3.5 us). It also prints what is left of the transconductor's output shift over the window, up to 1.4, 2.0 and -4.6 mV at tt, ss_cold and ff_hot (gm_out_shift, clean-clone run of f28522c). At ff_hot the output is still creeping back through the window, and the drift record below shows that the drop moves by less than 0.1 dB while it does.
+- With the class-A output stages and the settled reading, the blocker raised the gain by 0.33 dB at tt (tone above the LO, blocker bench run by hand at commit dcacc01), and by about 0.9 dB at ss_cold in a hand run of the deck. That is the transconductor's expansion of the first note, which reaches the output through the auxiliary path, largest at ss_cold where its devices sit deepest in moderate inversion.
+- With the class-AB output stages (Power) the expansion is mostly gone. Held for 5 us at the 25 ps limit (blocker_drift record at commit b46f289), the drop read over 1 us windows from 1.4 us on stays within -0.06 to 0.00 dB at tt, -0.29 to -0.15 dB at ss_cold and 0.13 to 0.23 dB at ff_hot, with both tones. Each corner's readings lie within 0.14 dB of each other, so the reading is settled. The class-A summer and main stages reached cut-off or came close to it under the blocker, and the class-AB stages keep conducting, which is the change that moved the figures. We have not split what remains (a rise of 0.2 dB at ss_cold, a loss of 0.2 dB at ff_hot) between the transconductor and the baseband.
 
 ## Benches
 
@@ -111,7 +113,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - At the first cut's setting the transconductor's block decks under a blocker read from +4.7 to -19 dB for the same tone, so blocker runs need the same care.
 - The first cut's receiver found no operating point by Newton, gmin or source stepping at ss_cold, even with the comparator and the CDS sampler taken out, and fell back to a transient operating point in the s11 deck. The low-noise receiver converges by gmin stepping at ss_cold and ff_hot, and every run now fails on a transient operating point, plain decks through their post script.
 - On the trim schedule at tt (1.18 us, gear at reltol 1e-3) the KLU solver took 179 s against 212 s for the default solver, with the same 54,700 time points, and moved no test level by more than 1.3 mV. A 200 ps step limit saved nothing (the LO edges set the step, about 31 ps on average, and a third of the steps are rejected), and looser abstol and vntol saved 3 %. Every receiver transient uses KLU; the convergence record holds its figures against reltol 1e-4.
-- The clean-clone run of 20 December took 69.6 minutes on 8 cores and 454 CPU minutes, against the plan's 65 minutes and 500 CPU minutes. Putting the selfcal bench first in the configuration did not move it forward, because signoff starts the runs in the order of the rows. The last selfcal run (ff_hot, 30 minutes) started 41 minutes in, once a noise or blocker run ended, and ran alone for its last 10 minutes.
+- The clean-clone run of 20 December took 69.6 minutes on 8 cores and 454 CPU minutes, against the plan's 65 minutes and 500 CPU minutes. Putting the selfcal bench first in the configuration did not move it forward, because signoff starts the runs in the order of the rows. The last selfcal run (ff_hot, 30 minutes) started 41 minutes in, once a noise or blocker run ended, and ran alone for its last 10 minutes. The clean-clone run of f28522c on 21 December, with the class-AB stages and the longer blocker bench, took 61.0 minutes and about 373 CPU minutes on the same machine. Its gain, residual and noise runs were 1.4 to 1.9 times faster than before, which we have not traced, and its last selfcal run started 29 minutes in.
 - ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The selfcal deck sets xtrtol = 7.
 - LO pulses made eight breakpoints in every LO cycle, and the clock four. The bench LO and clock are tanh-shaped pulses with about 50 ps edges, which have no breakpoints.
 - With two LO phases at half swing at t = 0 the operating point left the transconductor output at 0.36 V. lo0 is centred on t = 0, so the operating point sees the static LO state.
