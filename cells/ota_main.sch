@@ -222,7 +222,7 @@ C {lab_pin.sym} 660 830 0 0 {name=l94 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 770 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 800 0 0 {name=l96 sig_type=std_logic lab=pullup1}
 C {lab_pin.sym} 660 800 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {0.5 mA push-pull pull-up, gate AC-coupled to f1. At L = 0.5 the mirror gives 2.2 times the current of L = 2 per W/L, at every corner} 600 850 0 0 0.15 0.15 {}
+T {0.5 mA push-pull pull-up, gate AC-coupled to f1. At L = 0.5 the mirror gives 2.2 times the current of L = 2 per W/L at tt, ss_cold and ff_hot} 600 850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 800 0 0 {name=M8 W=115 L=0.5 nf=23 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
