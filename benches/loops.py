@@ -225,12 +225,72 @@ def tian(vx, vy, i_current):
 
 
 def combine(voltage_run, current_run, mode):
-    """Loop gain of a two-probe loop. Each run holds (vx_p, vx_n, vy_p, vy_n,
-    i_p, i_n) with the probes driven in antiphase (dm) or in phase (cm)."""
+    """Loop gain of a two-probe loop in a symmetric circuit. Each run holds
+    (vx_p, vx_n, vy_p, vy_n, i_p, i_n) with the probes driven in antiphase (dm)
+    or in phase (cm)."""
     sign = {"dm": -1, "cm": 1}[mode]
     vxp, vxn, vyp, vyn, _, _ = voltage_run
     _, _, _, _, ip, i_n = current_run
     return tian(vxp + sign * vxn, vyp + sign * vyn, (ip + sign * i_n) / 2)
+
+
+def pair(run_dm, run_cm, first, k):
+    """2 x 2 matrix at point k: rows the p and n lines, columns the antiphase and
+    in-phase runs, from the vectors `first` and `first + 1` of each run."""
+    return np.array([[run_dm[first][k], run_cm[first][k]], [run_dm[first + 1][k], run_cm[first + 1][k]]])
+
+
+def return_matrix(voltage_dm, voltage_cm, current_dm, current_cm, k):
+    """Return-ratio matrix of a loop broken on two lines at once, at point k.
+
+    At the break the driving side is vx = -G vy - Zs ix (an amplifier G that
+    senses the driven side, with output impedance Zs) and the driven side is
+    vy = Zl iy, all 2 x 2 over the two lines. The voltage runs (ix = iy) give
+    Zl and one equation in G and Zs, the current runs (vx = vy) the other.
+    The return ratio is T = G Zl (Zl + Zs)^-1, whose one-line form is what
+    Tian's probe reads."""
+    xv, yv, iv = (pair(voltage_dm, voltage_cm, first, k) for first in (0, 2, 4))
+    yc, ic = pair(current_dm, current_cm, 2, k), pair(current_dm, current_cm, 4, k)
+    try:
+        load = yv @ np.linalg.inv(iv)
+        # current runs: (1 + G) vy = -Zs ix; voltage runs: xv = -G yv - Zs iv
+        reflected = yc @ np.linalg.inv(ic) @ iv
+        gain = (xv - reflected) @ np.linalg.inv(reflected - yv)
+        source = -(np.eye(2) + gain) @ yc @ np.linalg.inv(ic)
+        result = gain @ load @ np.linalg.inv(load + source)
+    except np.linalg.LinAlgError as error:
+        raise LoopError(f"probe runs that fix no return ratio: {error}") from error
+    if not np.all(np.isfinite(result)):
+        raise LoopError("probe runs that fix no return ratio: values that are not finite")
+    return result
+
+
+def two_line_loops(voltage_dm, voltage_cm, current_dm, current_cm):
+    """Differential and common-mode loop gains of a loop broken on two lines.
+
+    They are the characteristic loci of the return-ratio matrix (its two
+    eigenvalues, followed from point to point). The one whose eigenvector at
+    the lowest frequency is the more antiphase is the differential loop. In a
+    symmetric circuit they equal combine()'s antiphase and in-phase readings.
+    Where the two lines see different sources, as with one switch of a quad
+    on, the differential and common-mode loops couple and the antiphase
+    reading is no loop gain, while the loci still give the closed loop's
+    stability."""
+    count = len(voltage_dm[0])
+    values = np.zeros((count, 2), dtype=complex)
+    for k in range(count):
+        value, vector = np.linalg.eig(return_matrix(voltage_dm, voltage_cm, current_dm, current_cm, k))
+        if k and (abs(value[0] - values[k - 1, 0]) + abs(value[1] - values[k - 1, 1])
+                  > abs(value[1] - values[k - 1, 0]) + abs(value[0] - values[k - 1, 1])):
+            value, vector = value[::-1], vector[:, ::-1]
+        if k == 0:
+            p, n = vector
+            share = np.abs(p - n) ** 2 / (np.abs(p - n) ** 2 + np.abs(p + n) ** 2)
+        values[k] = value
+    if abs(share[0] - share[1]) < 0.1:
+        raise LoopError(f"loci that are neither differential nor common-mode ({share[0]:.2f}, {share[1]:.2f} antiphase)")
+    differential = int(np.argmax(share))
+    return values[:, differential], values[:, 1 - differential]
 
 
 def phase_margin(frequency, gain):
@@ -362,16 +422,24 @@ def margins(workdir, state_list):
             if figures and spec["figure"] not in figures:
                 continue
             modes = ("dm", "cm") if len(spec["nets"]) == 2 else ("se",)
+            count = 3 * len(spec["nets"])
+            runs, frequency = {}, None
             for mode in modes:
-                count = 3 * len(spec["nets"])
-                frequency, voltage_run = read_ac(Path(workdir) / f"{state}_{tag}_{mode}_v.txt", count)
-                frequency_i, current_run = read_ac(Path(workdir) / f"{state}_{tag}_{mode}_i.txt", count)
-                if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
-                    raise LoopError(f"{state} {tag} {mode}: the two runs have different frequencies")
-                if mode == "se":
-                    gain = tian(voltage_run[0], voltage_run[1], current_run[2])
-                else:
-                    gain = combine(voltage_run, current_run, mode)
+                for kind in ("v", "i"):
+                    points, runs[mode, kind] = read_ac(Path(workdir) / f"{state}_{tag}_{mode}_{kind}.txt", count)
+                    if frequency is None:
+                        frequency = points
+                    elif len(points) != len(frequency) or not np.allclose(points, frequency):
+                        raise LoopError(f"{state} {tag}: the runs have different frequencies")
+            if modes == ("se",):
+                gains = {"se": tian(runs["se", "v"][0], runs["se", "v"][1], runs["se", "i"][2])}
+            else:
+                try:
+                    dm, cm = two_line_loops(runs["dm", "v"], runs["cm", "v"], runs["dm", "i"], runs["cm", "i"])
+                except LoopError as error:
+                    raise LoopError(f"{state} {tag}: {error}") from error
+                gains = {"dm": dm, "cm": cm}
+            for mode, gain in gains.items():
                 try:
                     margin, crossing = phase_margin(frequency, gain)
                 except LoopError as error:

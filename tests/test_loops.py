@@ -112,6 +112,112 @@ class Tian(unittest.TestCase):
         self.assertTrue(20 < direct[0] < 120)
 
 
+def two_line_runs(gain, source, load):
+    """The four probe runs of a loop broken on two lines, for an amplifier
+    matrix `gain` that senses the driven side (2 x 2 at each frequency), a
+    driving-side output impedance `source` and a driven-side load `load`: vx =
+    -gain vy - source ix and vy = load iy. Each run is (vx_p, vx_n, vy_p, vy_n,
+    i_p, i_n) with i the probe current from the driving to the driven side."""
+    runs = {}
+    for mode, drive in (("dm", np.array([1, -1])), ("cm", np.array([1, 1]))):
+        voltage, current = [], []
+        for g, zs, zl in zip(gain, source, load):
+            i = -np.linalg.solve(g @ zl + zs + zl, drive)
+            vy = zl @ i
+            voltage.append(np.concatenate([vy + drive, vy, i]))
+            iy = np.linalg.solve((np.eye(2) + g) @ zl + zs, zs @ drive)
+            v = zl @ iy
+            current.append(np.concatenate([v, v, iy - drive]))
+        runs[mode, "v"] = list(np.array(voltage).T)
+        runs[mode, "i"] = list(np.array(current).T)
+    return runs
+
+
+class TwoLines(unittest.TestCase):
+    """Loops broken on both outputs of a fully differential amplifier."""
+
+    def setUp(self):
+        self.frequency = np.logspace(2, 9, 281)
+        s = 2j * math.pi * self.frequency
+        self.differential = 3000 / (1 + s / (2 * math.pi * 3e3)) / (1 + s / (2 * math.pi * 3e7))
+        self.common = 40 / (1 + s / (2 * math.pi * 2e5)) / (1 + s / (2 * math.pi * 8e6))
+        self.count = len(self.frequency)
+        to_lines = np.array([[1, 1], [-1, 1]]) / 2  # columns: dm and cm shapes, half amplitude
+        from_lines = np.array([[1, -1], [1, 1]])
+        self.gain = np.array([to_lines @ np.diag([d, c]) @ from_lines
+                              for d, c in zip(self.differential, self.common)])
+        self.source = np.array([np.eye(2) * 400.0] * self.count)
+        self.load = np.array([np.eye(2) / (1 / 1200 + x * 3e-12) for x in s])
+
+    def runs(self, gain, source, load):
+        r = two_line_runs(gain, source, load)
+        return r["dm", "v"], r["cm", "v"], r["dm", "i"], r["cm", "i"]
+
+    def test_symmetric_circuit_gives_the_two_modes(self):
+        voltage_dm, voltage_cm, current_dm, current_cm = self.runs(self.gain, self.source, self.load)
+        dm, cm = loops.two_line_loops(voltage_dm, voltage_cm, current_dm, current_cm)
+        share = self.load[:, 0, 0] / (self.load[:, 0, 0] + 400)
+        np.testing.assert_allclose(dm, self.differential * share, rtol=1e-7)
+        np.testing.assert_allclose(cm, self.common * share, rtol=1e-7)
+        # and the one-line readings of antiphase and in-phase drive agree
+        np.testing.assert_allclose(loops.combine(voltage_dm, current_dm, "dm"), dm, rtol=1e-7)
+        np.testing.assert_allclose(loops.combine(voltage_cm, current_cm, "cm"), cm, rtol=1e-7)
+
+    def test_named_by_shape_not_size(self):
+        # a common-mode loop stronger than the differential one keeps its name
+        voltage_dm, voltage_cm, current_dm, current_cm = self.runs(
+            np.array([np.array([[1, 1], [-1, 1]]) / 2 @ np.diag([c, d]) @ np.array([[1, -1], [1, 1]])
+                      for d, c in zip(self.differential, self.common)]), self.source, self.load)
+        dm, cm = loops.two_line_loops(voltage_dm, voltage_cm, current_dm, current_cm)
+        self.assertLess(abs(dm[0]), abs(cm[0]))
+        self.assertAlmostEqual(abs(cm[0]) / abs(dm[0]), abs(self.differential[0]) / abs(self.common[0]), delta=1e-6)
+
+    def test_one_line_held_stays_exact(self):
+        # the p line's driven side held by a low impedance, as with one switch on
+        load = self.load.copy()
+        load[:, 0, 0] = 1 / (1 / load[:, 0, 0] + 1 / 30.0)
+        voltage_dm, voltage_cm, current_dm, current_cm = self.runs(self.gain, self.source, load)
+        dm, cm = loops.two_line_loops(voltage_dm, voltage_cm, current_dm, current_cm)
+        exact = np.array([np.linalg.eigvals(g @ zl @ np.linalg.inv(zl + zs))
+                          for g, zs, zl in zip(self.gain, self.source, load)])
+        for locus in (dm, cm):
+            nearest = np.min(np.abs(exact - locus[:, None]), axis=1)
+            np.testing.assert_array_less(nearest, 1e-7 * np.abs(locus) + 1e-12)
+        # the larger locus at low frequency is the differential one here
+        self.assertGreater(abs(dm[0]), abs(cm[0]))
+
+    def test_lines_swapped_give_the_same_loops(self):
+        load = self.load.copy()
+        load[:, 1, 1] = 1 / (1 / load[:, 1, 1] + 1 / 30.0)
+        swapped = self.load.copy()
+        swapped[:, 0, 0] = 1 / (1 / swapped[:, 0, 0] + 1 / 30.0)
+        first = loops.two_line_loops(*self.runs(self.gain, self.source, load))
+        second = loops.two_line_loops(*self.runs(self.gain, self.source, swapped))
+        for a, b in zip(first, second):
+            np.testing.assert_allclose(a, b, rtol=1e-7)
+
+    def test_margins_of_the_loci(self):
+        voltage_dm, voltage_cm, current_dm, current_cm = self.runs(self.gain, self.source, self.load)
+        dm, cm = loops.two_line_loops(voltage_dm, voltage_cm, current_dm, current_cm)
+        share = self.load[:, 0, 0] / (self.load[:, 0, 0] + 400)
+        for locus, exact in ((dm, self.differential * share), (cm, self.common * share)):
+            self.assertAlmostEqual(loops.phase_margin(self.frequency, locus)[0],
+                                   loops.phase_margin(self.frequency, exact)[0], places=6)
+
+    def test_positive_feedback_fails(self):
+        runs = self.runs(-self.gain, self.source, self.load)
+        dm, _ = loops.two_line_loops(*runs)
+        with self.assertRaises(loops.LoopError):
+            loops.phase_margin(self.frequency, dm)
+
+    def test_runs_that_fix_nothing_fail(self):
+        voltage_dm, voltage_cm, current_dm, current_cm = self.runs(self.gain, self.source, self.load)
+        with self.assertRaises(loops.LoopError):
+            loops.two_line_loops(voltage_dm, voltage_dm, current_dm, current_cm)
+        with self.assertRaises(loops.LoopError):
+            loops.two_line_loops(voltage_dm, voltage_cm, current_dm, [x * np.nan for x in current_cm])
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(loops.worst([("code0", 61.0), ("code63", 57.5)]), ("code63", 57.5))
