@@ -27,7 +27,12 @@ test: all unit test-cal-loop signoff
 demo: all
 	signoff sim signoff/ftnc_rx.toml selfcal gain --corner tt
 
-cells: $(CELL_NETLISTS)
+cells: $(CELL_NETLISTS) build/cells/rf_core.spice
+
+# the drawn core's schematic, flat and named as its extraction names nets
+CORE_CELLS := gm_classab mixer_quad mixer_quad_aux test_injector
+build/cells/rf_core.spice: netlist/rf_core.spice netlist/flatten.py $(patsubst %,build/cells/%.spice,$(CORE_CELLS))
+	python3 netlist/flatten.py --top rf_core netlist/rf_core.spice $(patsubst %,build/cells/%.spice,$(CORE_CELLS)) > $@ || (rm -f $@; false)
 
 # xschem leaves a netlist behind even when a symbol is missing, so check its log too
 build/cells/%.spice: cells/%.sch

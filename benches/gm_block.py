@@ -17,19 +17,27 @@ def transconductor():
     """Transconductance at RF into a short, its input-referred noise, its supply
     current and its output resistance.
 
-    The output rests on 225 ohm to VCM, as the auxiliary TIAs hold it, and on
-    1 ohm and 1 uF that short it at RF. The 225 ohm is noiseless, so the noise
-    is the transconductor's own. The current includes the 20 uA that ib_gm
-    draws from the cell.
+    The transconductor is read inside the RF core, as drawn, with gm_out
+    brought out, the LO low and the injector off. The output rests on 225 ohm
+    to VCM, as the auxiliary TIAs hold it, and on 1 ohm and 1 uF that short it
+    at RF. The 225 ohm is noiseless, so the noise is the transconductor's own.
+    The current is the core's, with the 20 uA that ib_gm draws from the cell
+    and the injector's idle current.
     """
+    core = spice.cell_copy("rf_core", "rf_core_gm", ports=("gm_out",))
     body = "\n".join([
+        f".include {core}",
         "vsupply vdd 0 {vdd}",
         "vsupply_gm vdd_gm 0 {vdd}",
         BIAS,
         "vrf drive 0 dc 0 ac 1",
         "cdrive drive rf 1u",
         "rdrive rf vt 1meg noisy=0",
-        "xgm rf gm_out vcm ib_gm vdd_gm 0 gm_classab",
+        "vlo0 lo0 0 0", "vlo90 lo90 0 0", "vlo180 lo180 0 0", "vlo270 lo270 0 0",
+        "vtest_en test_en 0 0", "vtest_pol test_pol 0 0",
+        *[f"r{node} {node} vt 1meg noisy=0" for node in "xip xin xqp xqn gip gin aip ain aqp aqn".split()],
+        "xcore rf lo0 lo90 lo180 lo270 xip xin xqp xqn gip gin aip ain aqp aqn",
+        "+ test_en test_pol vcm ib_gm ib_inj vdd_gm 0 gm_out rf_core_gm",
         "rload gm_out vt 225 noisy=0",
         "rsense gm_out sense 1 noisy=0",
         "cshort sense 0 1u",
@@ -112,11 +120,10 @@ def core():
 
 def main():
     gm = spice.run("gm_block_transconductor",
-                   spice.deck("transconductor alone at RF", transconductor(), levels=()),
+                   spice.deck("transconductor in the RF core at RF", transconductor(), levels=()),
                    expect=["gm_ms", "gm_input_noise_nv", "gm_excess", "gm_current_ma",
                            "gm_output_offset_mv", "gm_output_resistance_ohm"])
-    switches = spice.run("gm_block_core", spice.deck("RF core switches and RF node", core(),
-                                                     levels=("rf_core",)),
+    switches = spice.run("gm_block_core", spice.deck("RF core switches and RF node", core(), levels=()),
                          expect=["rsw_main_ohm", "rsw_aux_ohm", "rf_capacitance_pf"])
     for name in ("gm_ms", "gm_input_noise_nv", "gm_excess", "gm_current_ma", "gm_output_offset_mv",
                  "gm_output_resistance_ohm"):

@@ -2,7 +2,9 @@ test injector: currents, headroom and settling of each polarity
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
+vvcm vcm 0 0.6
 ibias bias 0 20u
+ibias_gm bias_gm 0 20u
 
 * TERMINATIONS
 * g and x held at VCM through ammeters, as the main TIA and the switches hold them
@@ -11,16 +13,28 @@ vgn gn 0 0.6
 vxp xp 0 0.6
 vxn xn 0 0.6
 
+* REST OF THE CORE
+* The injector is read inside the drawn core, with the LO low.
+vlo lo 0 0
+rrf rf vcm 1meg
+rqp qp vcm 1meg
+rqn qn vcm 1meg
+raip aip vcm 1meg
+rain ain vcm 1meg
+raqp aqp vcm 1meg
+raqn aqn vcm 1meg
+
 * CONTROLS
 * test_en rises at 100 ns, test_pol toggles every 295 ns (four clock cycles) from 400 ns
 vtest_en test_en 0 pwl(0 0 100n 0 100.1n {vdd})
 vtest_pol test_pol 0 pulse(0 {vdd} 400n 100p 100p 294.9n 590n)
 
-xinj gp gn xp xn test_en test_pol bias vdd 0 test_injector
+xcore rf lo lo lo lo xp xn qp qn gp gn aip ain aqp aqn
++ test_en test_pol vcm bias_gm bias vdd 0 rf_core
 
 .control
 set num_threads=1
-save v(vdd) i(vgp) i(vgn) i(vxp) i(vxn) v(xinj.src1) v(xinj.snk1) v(xinj.src_s1) v(xinj.snk_s1)
+save v(vdd) i(vgp) i(vgn) i(vxp) i(vxn) v(xcore.xinj_src1) v(xcore.xinj_snk1) v(xcore.xinj_src_s1) v(xcore.xinj_snk_s1)
 tran 20p 1.6u 0 100p
 
 * CURRENTS
@@ -40,10 +54,10 @@ let test_current_ua = (source_high_ua + sink_high_ua + source_low_ua + sink_low_
 let source_sink_ua = (source_high_ua - sink_high_ua + source_low_ua - sink_low_ua) / 2
 
 * HEADROOM
-meas tran raw_src avg v(xinj.src1) from=1.24u to=1.275u
-meas tran raw_snk avg v(xinj.snk1) from=1.24u to=1.275u
-meas tran raw_src_s avg v(xinj.src_s1) from=1.24u to=1.275u
-meas tran raw_snk_s avg v(xinj.snk_s1) from=1.24u to=1.275u
+meas tran raw_src avg v(xcore.xinj_src1) from=1.24u to=1.275u
+meas tran raw_snk avg v(xcore.xinj_snk1) from=1.24u to=1.275u
+meas tran raw_src_s avg v(xcore.xinj_src_s1) from=1.24u to=1.275u
+meas tran raw_snk_s avg v(xcore.xinj_snk_s1) from=1.24u to=1.275u
 meas tran raw_vdd avg v(vdd) from=1.24u to=1.275u
 let source_vsd = raw_src_s - raw_src
 let sink_vds = raw_snk - raw_snk_s

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,8 +26,9 @@ LOOPS = {
     "aux_tia_q": dict(figure="aux_tia", path=("xtia_aq", "xota"), **OTA_OUTPUTS),
     "summer_i": dict(figure="summer", path=("xsum_i", "xota"), **OTA_OUTPUTS),
     "summer_q": dict(figure="summer", path=("xsum_q", "xota"), **OTA_OUTPUTS),
-    # the error amplifier output of the transconductor's bias loop, at the gate it drives
-    "gm_bias": dict(figure="gm_bias", path=("xcore", "xgm"), nets=("ctrl",), load={"ctrl": ("XMNC",)}),
+    # the error amplifier output of the transconductor's bias loop, at the gate it
+    # drives; the core is flat, as drawn and extracted, so its devices go by their gates
+    "gm_bias": dict(figure="gm_bias", path=("xcore",), nets=("xgm_ctrl",), load={"xgm_ctrl": "gates"}),
 }
 
 # each OTA's tail node, for its headroom
@@ -97,6 +99,14 @@ def instance_nodes(line, subckts):
     return []
 
 
+def is_transistor(line, subckts):
+    """A kit MOSFET, called as a subcircuit with drain, gate, source and body."""
+    words = line.split()
+    nodes = instance_nodes(line, subckts)
+    return (words[0][0].lower() == "x" and len(nodes) == 4
+            and re.fullmatch(r"sky130_fd_pr__[np]fet\w*", words[nodes[-1] + 1]) is not None)
+
+
 def find_instance(body, name):
     for k, line in enumerate(body):
         words = line.split()
@@ -112,7 +122,7 @@ def splice(subckts, top, spec, tag):
     moved = {}
     for side in ("drive", "load"):
         for net, names in spec.get(side, {}).items():
-            moved[net] = (side, {n.lower() for n in names})
+            moved[net] = (side, {"gates"} if names == "gates" else {n.lower() for n in names})
     names = [top]
     for instance in path:
         ports, body = subckts[names[-1]]
@@ -134,9 +144,15 @@ def splice(subckts, top, spec, tag):
         hits = 0
         for j, line in enumerate(body):
             words = line.split()
-            if not words or words[0].lower() not in members:
+            if not words:
                 continue
-            for position in instance_nodes(line, subckts):
+            if members == {"gates"}:
+                positions = [2] if is_transistor(line, subckts) else []
+            elif words[0].lower() in members:
+                positions = instance_nodes(line, subckts)
+            else:
+                continue
+            for position in positions:
                 if words[position] == net:
                     words[position] = new
                     hits += 1

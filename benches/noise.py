@@ -1,6 +1,7 @@
 import cmath
 import math
 import os
+import re
 
 import measure
 import receiver
@@ -19,6 +20,12 @@ NOISE_PRINT = ["print all"]
 PHASE = 0
 
 
+# the RF core with the LO low and the injector off, its baseband nodes held
+CORE_OFF = (["vlo0 lo0 0 0", "vlo90 lo90 0 0", "vlo180 lo180 0 0", "vlo270 lo270 0 0",
+             "vtest_en test_en 0 0", "vtest_pol test_pol 0 0"]
+            + [f"r{node} {node} vt 1meg noisy=0" for node in "xip xin xqp xqn gip gin aip ain aqp aqn".split()])
+
+
 def common(body):
     return "\n".join(["vsupply vdd 0 {vdd}", BIAS, body])
 
@@ -27,15 +34,21 @@ def transconductor():
     """Short-circuit transconductance at RF, its phase from an ideal inverter's,
     its input-referred noise and its output resistance.
 
-    The output sits on 225 ohm to VCM for the bias loop, as the auxiliary
-    TIAs hold it in the receiver, and on 1 uF that shorts it at RF. The 225
-    ohm is noiseless, so the noise is the transconductor's own.
+    The transconductor is read inside the RF core, as drawn, with gm_out
+    brought out and every switch off. The output sits on 225 ohm to VCM for
+    the bias loop, as the auxiliary TIAs hold it in the receiver, and on 1 uF
+    that shorts it at RF. The 225 ohm is noiseless, so the noise is the
+    transconductor's own.
     """
+    core = spice.cell_copy("rf_core", "rf_core_gm", ports=("gm_out",))
     body = common("\n".join([
+        f".include {core}",
         "vrf drive 0 dc 0 ac 1",
         "cdrive drive rf 1u",
         "rdrive rf vt 1meg noisy=0",
-        "xgm rf gm_out vcm ib_gm vdd 0 gm_classab",
+        *CORE_OFF,
+        "xcore rf lo0 lo90 lo180 lo270 xip xin xqp xqn gip gin aip ain aqp aqn",
+        "+ test_en test_pol vcm ib_gm ib_inj vdd 0 gm_out rf_core_gm",
         "rload gm_out vt 225 noisy=0",
         "rsense gm_out sense 1 noisy=0",
         "cshort sense 0 1u",
@@ -95,7 +108,7 @@ def switches():
         "print rsw_aux",
         ".endc",
     ]))
-    values = spice.run("noise_switch", spice.deck("switch resistance", body, levels=("rf_core",)),
+    values = spice.run("noise_switch", spice.deck("switch resistance", body, levels=()),
                        expect=["rsw_main", "rsw_aux"])
     return values["rsw_main"], values["rsw_aux"]
 
@@ -260,25 +273,36 @@ RF_TEST_OFFSET = 2 * IF
 
 
 def with_series_sources(name):
-    """Copies of the RF core and the receiver with the two series sources."""
-    folder = spice.environment()[2]
-    core = (spice.ROOT / "netlist" / "rf_core.spice").read_text()
-    main_quad = "xmain rf xip xqp xin xqn"
-    if core.count(main_quad) != 1:
-        raise spice.SimulationError("rf_core has no single main quad on rf")
+    """Copies of the RF core and the receiver with the two series sources. The
+    RF source sits between the RF node and every main switch, which are the
+    core's devices that join rf to a main baseband node."""
     rf = receiver.LO_FREQUENCY + RF_TEST_OFFSET
-    core = core.replace(main_quad, f"vseries_rf rf rf_main sin(0 {RF_TEST_VOLTAGE:g} {rf:.8e})\n"
-                                   "xmain rf_main xip xqp xin xqn")
+    baseband = {"xip", "xqp", "xin", "xqn"}
+
+    def split_rf(body):
+        moved = 0
+        out = [f"vseries_rf rf rf_main sin(0 {RF_TEST_VOLTAGE:g} {rf:.8e})"]
+        for line in body:
+            words = line.split()
+            if words and words[0][0].lower() == "x" and "rf" in words[1:5] and baseband & set(words[1:5]):
+                words = [word if k == 0 or k > 4 or word != "rf" else "rf_main" for k, word in enumerate(words)]
+                moved += 1
+            out.append(" ".join(words))
+        if moved < 4:
+            raise spice.SimulationError(f"rf_core: {moved} main switches on rf")
+        return out
+
+    core = spice.cell_copy("rf_core", f"{name}_rf_core", edit=split_rf)
     top = (spice.ROOT / "netlist" / "ftnc_rx.spice").read_text()
     marker = ".ends ftnc_rx"
-    if top.count(marker) != 1:
-        raise spice.SimulationError("ftnc_rx level has no single .ends ftnc_rx")
+    if top.count(marker) != 1 or len(re.findall(r"\srf_core\s*$", top, re.M)) != 1:
+        raise spice.SimulationError("ftnc_rx level has no single .ends ftnc_rx or rf_core instance")
     wave = f"sin(0 {BASEBAND_TEST_CURRENT:g} {BASEBAND_TEST_FREQUENCY:.6e})"
     top = top.replace(marker, f"iseries_p xip gip {wave}\niseries_n gin xin {wave}\n{marker}")
-    paths = {"rf_core": folder / f"{name}_rf_core.spice", "ftnc_rx": folder / f"{name}_ftnc_rx.spice"}
-    paths["rf_core"].write_text(core)
-    paths["ftnc_rx"].write_text(top)
-    return paths
+    top = re.sub(r"(\s)rf_core(\s*)$", rf"\1{name}_rf_core\2", top, flags=re.M)
+    path = spice.environment()[2] / f"{name}_ftnc_rx.spice"
+    path.write_text(top)
+    return {"ftnc_rx": path}, core
 
 
 def stepped_pin(name, values, length):
@@ -320,7 +344,8 @@ def measured_cancellation(code, phases, name="cancellation"):
         f"wrdata {name}.txt out_i",
         ".endc",
     ])
-    spice.run(name, spice.deck(f"{name} of series sources", body, replace=with_series_sources(name)))
+    replace, core = with_series_sources(name)
+    spice.run(name, spice.deck(f"{name} of series sources", body, replace=replace, extra=(core,)))
     columns = spice.read_columns(spice.environment()[2] / f"{name}.txt", ["out_i"])
     readings = []
     for index in range(len(states)):

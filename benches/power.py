@@ -11,8 +11,8 @@ STOP = 0.6e-6
 # supply of each block, by the instances that draw it
 BLOCKS = {
     "bias": ("xbias",),
-    "transconductor": ("xcore.xgm",),
-    "injector": ("xcore.xinj",),
+    # transconductor and injector; the drawn core has one supply pin
+    "rf_core": ("xcore",),
     "main_tias": ("xtia_mi", "xtia_mq"),
     "aux_tias": ("xtia_ai", "xtia_aq"),
     "summers": ("xsum_i", "xsum_q"),
@@ -50,13 +50,9 @@ def metered(text, level, instances):
 
 
 def main():
-    top = [name for names in BLOCKS.values() for name in names if "." not in name]
-    core = [name.split(".", 1)[1] for names in BLOCKS.values() for name in names if "." in name]
-    replace = {level: metered((spice.ROOT / "netlist" / f"{level}.spice").read_text(), level, names)
-               for level, names in (("ftnc_rx", top), ("rf_core", core))}
-    probes = {name: (f"v.xrx.v{name}_supply" if "." not in name
-                     else f"v.xrx.{name.split('.')[0]}.v{name.split('.')[1]}_supply")
-              for names in BLOCKS.values() for name in names}
+    top = [name for names in BLOCKS.values() for name in names]
+    replace = {"ftnc_rx": metered((spice.ROOT / "netlist" / "ftnc_rx.spice").read_text(), "ftnc_rx", top)}
+    probes = {name: f"v.xrx.v{name}_supply" for name in top}
     amplitude = receiver.dbm_to_peak(SIGNAL_DBM)
     lines = [
         receiver.supply(),
@@ -71,8 +67,8 @@ def main():
         f"meas tran supply_current avg i(vsupply) from={START:g} to={STOP:g}",
     ]
     for name, probe in probes.items():
-        lines.append(f"meas tran current_{name.replace('.', '_')} avg i({probe}) from={START:g} to={STOP:g}")
-    names = ["supply_current"] + [f"current_{name.replace('.', '_')}" for name in probes]
+        lines.append(f"meas tran current_{name} avg i({probe}) from={START:g} to={STOP:g}")
+    names = ["supply_current"] + [f"current_{name}" for name in probes]
     lines += [f"print {name}" for name in names]
     lines.append(".endc")
     values = spice.run("power", spice.deck("supply power while receiving", "\n".join(lines),
@@ -81,7 +77,7 @@ def main():
     # vsupply delivers its current out of its positive node, which ngspice counts negative
     spice.emit("power_mw", -1e3 * vdd * values["supply_current"])
     for block, instances in BLOCKS.items():
-        current = sum(values[f"current_{name.replace('.', '_')}"] for name in instances)
+        current = sum(values[f"current_{name}"] for name in instances)
         spice.emit(f"power_{block}_mw", 1e3 * vdd * current)
 
 

@@ -1,6 +1,5 @@
 ftnc_rx start-up after fast and slow supply ramps with the LO static
 .param ramp=2u settle=10u
-.include $ROOT/netlist/rf_core.spice
 .include $ROOT/netlist/tia_main.spice
 .include $ROOT/netlist/tia_aux.spice
 .include $ROOT/netlist/summer.spice

@@ -1,5 +1,4 @@
 ftnc_rx input match at 400, 435.92, 439.92 and 470 MHz with the LO at 433.92 MHz
-.include $ROOT/netlist/rf_core.spice
 .include $ROOT/netlist/tia_main.spice
 .include $ROOT/netlist/tia_aux.spice
 .include $ROOT/netlist/summer.spice

@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("rf_core", "tia_main", "tia_aux", "summer", "ftnc_rx")
+# the levels above the listed cells; the RF core is a cell, drawn and extracted
+LEVELS = ("tia_main", "tia_aux", "summer", "ftnc_rx")
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # ngspice reports a measure it could not take on its own line, and keeps
@@ -43,6 +44,36 @@ def environment():
             raise SimulationError(f"missing file {path}")
     workdir.mkdir(parents=True, exist_ok=True)
     return header, netlist, workdir
+
+
+def cell_copy(cell, name, ports=(), edit=None):
+    """A copy of a listed cell's subcircuit, from the netlist that signoff hands
+    over, renamed, with inner nets brought out as extra ports and its body
+    passed through edit(lines). Returns the file's path."""
+    _, netlist, workdir = environment()
+    lines = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise SimulationError(f"{len(starts)} subcircuits {cell} in {netlist}")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise SimulationError(f"{cell} has no .ends")
+    body = lines[start + 1:end]
+    for net in ports:
+        if not any(net in line.split()[1:] for line in body):
+            raise SimulationError(f"{cell} has no net {net}")
+    if edit:
+        body = edit(body)
+    head = lines[start].split()
+    path = workdir / f"{name}.spice"
+    path.write_text("\n".join([" ".join([".subckt", name, *head[2:], *ports]), *body, f".ends {name}", ""]))
+    return path
 
 
 def corner_vdd():

@@ -291,6 +291,23 @@ xs2 in1 in2 q1 q2 vdd vss stage
         self.assertTrue(top_body[0].startswith("xs in1 in2 o1 o2 vdd vss t__outp__drive t__outn__drive stage__t"))
         self.assertTrue(top_body[1].endswith("stage"))
 
+    def test_break_at_the_gates_of_a_flat_block(self):
+        # a drawn block comes back flat with renumbered devices: the load side is every gate on the net
+        subckts = loops.read_subckts(self.NETLIST.replace("XR2 outn mid", "X7 vdd outp mid vss sky130_fd_pr__pfet_01v8 L=1 W=2\nXR2 outn mid"))
+        spec = {"path": ("xs", "xamp"), "nets": ("outp",), "load": {"outp": "gates"}}
+        pairs, _, _ = loops.splice(subckts, "ftnc_rx", spec, "g")
+        self.assertEqual(pairs, [("o1", "g__outp__load")])
+        body = subckts["amp__g"][1]
+        self.assertTrue(body[0].startswith("XM1 outp inp"))  # a drain on the net stays
+        self.assertTrue(body[2].startswith("XR1 outp mid"))  # so does a resistor
+        self.assertTrue(body[3].startswith("X7 vdd outp__load mid vss"))
+
+    def test_no_gate_on_the_net_fails(self):
+        subckts = loops.read_subckts(self.NETLIST)
+        spec = {"path": ("xs", "xamp"), "nets": ("mid",), "load": {"mid": "gates"}}
+        with self.assertRaises(loops.LoopError):
+            loops.splice(subckts, "ftnc_rx", spec, "t")
+
     def test_unlisted_net_fails(self):
         subckts = loops.read_subckts(self.NETLIST)
         spec = {"path": ("xs", "xamp"), "nets": ("outp",), "drive": {"outp": ("XM9",)}}

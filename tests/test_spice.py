@@ -59,6 +59,47 @@ class Environment(unittest.TestCase):
 
 
 @unittest.skipUnless(shutil.which("ngspice"), "ngspice is needed")
+class CellCopy(unittest.TestCase):
+    NETLIST = """* cells
+.subckt core rf out vss
+X0 out gate rf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58
+C0 gate vss 1.5f
+.ends
+.subckt other a b
+R1 a b 1k
+.ends
+"""
+
+    def copy(self, *args, **kwargs):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(self.NETLIST)
+            header = Path(folder) / "header.spice"
+            header.write_text("* corner\n")
+            environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
+            with mock.patch.dict(os.environ, environment):
+                return spice.cell_copy(*args, **kwargs).read_text()
+
+    def test_inner_net_brought_out(self):
+        text = self.copy("core", "core_probe", ports=("gate",))
+        lines = text.splitlines()
+        self.assertEqual(lines[0], ".subckt core_probe rf out vss gate")
+        self.assertEqual(lines[1], "X0 out gate rf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58")
+        self.assertEqual(lines[-1], ".ends core_probe")
+        self.assertNotIn("R1", text)
+
+    def test_edit_sees_the_body(self):
+        text = self.copy("core", "core_edit", edit=lambda body: [line.replace(" rf ", " rf_main ") for line in body])
+        self.assertIn("X0 out gate rf_main vss", text)
+
+    def test_missing_cell_or_net_fails(self):
+        with self.assertRaises(SimulationError):
+            self.copy("nocell", "copy")
+        with self.assertRaises(SimulationError):
+            self.copy("core", "copy", ports=("nonet",))
+
+
 class Run(unittest.TestCase):
     def test_divider(self):
         with tempfile.TemporaryDirectory() as folder:
