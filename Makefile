@@ -73,3 +73,13 @@ loop_steps: all
 
 blocker_drift: all
 	signoff sim records/blocker_drift.toml blocker_drift --samples 0
+
+# LAYOUT PICTURE
+# LAYOUT_GDS=build/gds/OTHER.gds LAYOUT_PNG=... draws another cell the same way
+.PHONY: layout-png
+
+LAYOUT_GDS ?= build/gds/rf_core.gds
+LAYOUT_PNG ?= doc/rf_core_layout.png
+
+layout-png: $(LAYOUT_GDS)
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT_GDS) -rd png=$(LAYOUT_PNG)
