@@ -1,0 +1,32 @@
+# The injector cell alone: signoff run tests/cases/layout/rf_injector.toml --only drc,lvs,pex
+# after tests/cases/layout/rf_injector.tcl has written its GDS.
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.71
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.89
+temp = 85
+res = "low"
+cap = "low"
+
+[[cell]]
+name = "rf_injector"
+layout = "build/gds/rf_injector.gds"
+schematic = "tests/cases/layout/rf_injector.spice"
+ports = "gip gin xip xin test_en test_pol bias vdd vss"
