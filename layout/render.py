@@ -31,28 +31,35 @@ view.set_config("text-visible", "false")
 view.set_config("cell-box-visible", "false")
 view.load_layout(source, False)
 view.max_hier()
-view.clear_layers()
 
-for name, layer, colour, pattern, frame in LAYERS:
-    properties = pya.LayerPropertiesNode()
-    properties.name = name
-    properties.source = f"{layer}@1"
-    properties.fill_color = colour
-    properties.frame_color = colour
-    properties.dither_pattern = pattern
-    properties.width = frame
-    view.insert_layer(view.end_layers(), properties)
+
+def show(hatched):
+    view.clear_layers()
+    for name, layer, colour, pattern, frame in LAYERS:
+        properties = pya.LayerPropertiesNode()
+        properties.name = name
+        properties.source = f"{layer}@1"
+        properties.fill_color = colour
+        properties.frame_color = colour
+        properties.dither_pattern = pattern if hatched or pattern == SOLID else HOLLOW
+        properties.width = frame
+        view.insert_layer(view.end_layers(), properties)
+
 
 # IMAGE
 # The cell's own box, with a small margin, sets the height.
-layout = view.active_cellview().layout()
 cell = view.active_cellview().cell
 box = cell.dbbox()
 margin = 0.01 * max(box.width(), box.height())
 box = box.enlarged(margin, margin)
 height = max(1, round(width * box.height() / box.width()))
 
+# A dense layout can hatch the PNG past 150 kB, so it is then drawn again with outlined metals.
 os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-view.save_image_with_options(target, width, height, 0, 1, 0, box, False)
+for hatched in (True, False):
+    show(hatched)
+    view.save_image_with_options(target, width, height, 0, 1, 0, box, False)
+    if os.path.getsize(target) < 150000:
+        break
 print(f"{target}: {cell.name}, {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, "
       f"{width} x {height} px, {os.path.getsize(target)} bytes")
