@@ -1,7 +1,5 @@
 # HELPERS
-namespace eval injector {
-    variable devices {}
-}
+namespace eval injector {}
 
 proc injector::exists {cell} {
     return [expr {[cellname list exists $cell] ne "0"}]
@@ -227,6 +225,9 @@ proc injector::matched_pair {model w left rows offsets nets trackheight} {
 
 # DRAWING
 proc draw_injector {} {
+    if {![info exists ::injector::devices]} {
+        set ::injector::devices {}
+    }
     if {[injector::exists rf_injector]} {
         magic::pushstack rf_injector
         select top cell
