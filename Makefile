@@ -5,7 +5,7 @@ BUILD := $(CURDIR)/build
 CELLS := bias gm_classab mixer_quad mixer_quad_aux test_injector ota_main ota_aux ota_summer weight_dac cds_sampler strongarm
 CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells test unit signoff demo clean
+.PHONY: all cells test unit signoff demo clean layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -40,6 +40,19 @@ build/cells/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic draws the RF core from the kit's device generators. The script exits
+# non-zero and leaves no GDS when a step fails.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/rf_core.gds
+
+build/gds/rf_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rf_core.tcl < /dev/null > build/gds/rf_core.log 2>&1 \
+		|| (cat build/gds/rf_core.log; false)
+	@test -s $@ || (cat build/gds/rf_core.log; false)
 
 # CONTROLLER BEGIN
 .PHONY: controller test-cal-loop

@@ -58,6 +58,7 @@ namespace eval switches {
     # cross the same tracks.
     variable lo_riser_top 16.0
     variable tap_y {6.1 6.4}
+    variable feed_offset 5.0   ;# each feed's distance from the middle of the row
     variable edge_straps {{-22.9 -22.1} {17.4 18.2}}
 }
 
@@ -190,7 +191,7 @@ proc switches::tap_row {x1 x2 y1 y2} {
 proc draw_switches {} {
     namespace upvar switches quads quads sequence sequence tracks tracks buses buses \
         shields shields segment_gap gap finger_pitch pitch tap_y tap_y \
-        edge_straps edge_straps
+        edge_straps edge_straps feed_offset feed_offset
 
     cellname create rf_switches
     pushstack rf_switches
@@ -227,32 +228,62 @@ proc draw_switches {} {
     }
 
     # BUSES AND TRACKS
-    # rf and gm_out leave at the left edge, the LO and baseband tracks at
-    # the right one.
+    # The LO and baseband tracks leave at the west edge, and xip and xin
+    # run on to the east edge for the injector.
     foreach net {rf gm_out} {
         lassign [dict get $buses $net] layer y1 y2
-        switches::rect $layer 0 $y1 [expr {$row_right + 0.3}] $y2
+        switches::rect $layer 1.4 $y1 [expr {$row_right + 0.3}] $y2
     }
-    foreach net {lo0 lo90 lo180 lo270 aip aqp ain aqn xip xqp xin xqn} {
+    foreach net {lo0 lo90 lo180 lo270 aip aqp ain aqn xqp xqn} {
         lassign [dict get $tracks $net] y1 y2
-        switches::rect metal3 1.4 $y1 $width $y2
+        switches::rect metal3 0 $y1 [expr {$width - 1.4}] $y2
+    }
+    foreach net {xip xin} {
+        lassign [dict get $tracks $net] y1 y2
+        switches::rect metal3 0 $y1 $width $y2
     }
 
+    # FEEDS
+    # Both buses are fed at the middle of the row, so mirrored segments see
+    # the same bus. rf rises on metal4 to the transconductor at the north
+    # edge and drops to the pad at the south edge. gm_out rises on metal5,
+    # over the rf bus.
+    set middle [expr {(2.45 + $row_right) / 2.0}]
+    set south [expr {[lindex $edge_straps 0 0]}]
+    set north [expr {[lindex $edge_straps 1 1]}]
+    lassign [dict get $buses rf] - rf_y1 rf_y2
+    set rf_x [expr {$middle - $feed_offset}]
+    switches::rect metal4 [expr {$rf_x - 0.7}] $south [expr {$rf_x + 0.7}] $north
+
+    lassign [dict get $buses gm_out] - out_y1 out_y2
+    set out_x [expr {$middle + $feed_offset}]
+    set pad_y1 [expr {$out_y1 + 0.2}]
+    set pad_y2 [expr {$out_y2 - 0.2}]
+    switches::place [expr {$out_x - 0.59}] $pad_y1 [expr {$out_x + 0.59}] $pad_y2
+    sky130::via3_draw
+    switches::place [expr {$out_x - 0.59}] $pad_y1 [expr {$out_x + 0.59}] $pad_y2
+    sky130::via4_draw
+    switches::rect metal5 [expr {$out_x - 0.8}] [expr {$pad_y1 - 0.12}] [expr {$out_x + 0.8}] $north
+
     # PORTS
-    foreach net {rf gm_out} {
-        lassign [dict get $buses $net] layer y1 y2
-        switches::pin $net $layer 0 $y1 0.5 $y2
+    switches::pin rf metal4 [expr {$rf_x - 0.7}] [expr {$north - 0.5}] [expr {$rf_x + 0.7}] $north
+    switches::pin rf metal4 [expr {$rf_x - 0.7}] $south [expr {$rf_x + 0.7}] [expr {$south + 0.5}]
+    switches::pin gm_out metal5 [expr {$out_x - 0.8}] [expr {$north - 0.5}] [expr {$out_x + 0.8}] $north
+    foreach net {lo0 lo90 lo180 lo270 aip aqp ain aqn xip xqp xin xqn} {
+        lassign [dict get $tracks $net] y1 y2
+        switches::pin $net metal3 0 $y1 0.5 $y2
     }
-    foreach net {xip xqp xin xqn aip aqp ain aqn lo0 lo90 lo180 lo270} {
+    foreach net {xip xin} {
         lassign [dict get $tracks $net] y1 y2
         switches::pin $net metal3 [expr {$width - 0.5}] $y1 $width $y2
     }
-    lassign [lindex $edge_straps 0] y1 y2
-    switches::pin vss metal1 0 $y1 $width $y2
-    lassign [lindex $edge_straps 1] y1 y2
-    switches::pin vss metal1 0 $y1 $width $y2
+    foreach strap $edge_straps {
+        lassign $strap y1 y2
+        switches::pin vss metal1 0 $y1 0.5 $y2
+    }
 
     snap {*}$snap_before
     units {*}$units_before
+    select clear
     popstack
 }
