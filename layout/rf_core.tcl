@@ -6,6 +6,7 @@ foreach part {switches transconductor injector} {
 namespace eval core {
     variable channel 4.0    ;# between the switches and the transconductor
     variable gap_east 5.0   ;# least gap between the switches and the injector
+    variable gm_vss_rail 3.5 ;# transconductor's metal2 vss rail, centre to its east edge
     variable via_levels {metal1 metal2 metal3 metal4}
 }
 
@@ -112,7 +113,7 @@ proc core::label_port {name layer x1 y1 x2 y2} {
 }
 
 proc draw_rf_core {} {
-    namespace upvar core channel channel gap_east gap_east
+    namespace upvar core channel channel gap_east gap_east gm_vss_rail gm_vss_rail
 
     cellname create rf_core
     pushstack rf_core
@@ -154,7 +155,6 @@ proc draw_rf_core {} {
     lassign [dict get $pins rf_switches size] sw_w sw_h
     lassign [dict get $pins rf_injector size] inj_w inj_h
     set sw_x [expr {[apply $centre rf_gm rf x] - [apply $centre rf_switches rf x]}]
-    set sw_y 0.0
     set inj_x [expr {$gm_w - $inj_w}]
     set inj_y [expr {[apply $centre rf_switches xip y] - [apply $centre rf_injector xip y]}]
     if {$inj_x < $sw_x + $sw_w + $gap_east} {
@@ -209,18 +209,20 @@ proc draw_rf_core {} {
     }
 
     # VSS
-    # The switches' north strap reaches the transconductor's vss strap by
-    # metal2, across its vdd strap. The injector's south strap joins the
-    # switches' south strap in the gap between them.
+    # The transconductor's vss rail comes down its east edge on metal2 to
+    # its vss strap, already joined to it by vias. A metal2 strap along the
+    # channel meets the rail's foot and takes vss to the switches' north
+    # strap, clear of the transconductor's other metal2. The injector's
+    # south strap joins the switches' south strap in the gap between them.
     lassign [apply $at rf_gm vss] - - gvss1 - gvss2
-    set strap_y2 $sw_top
-    set strap_y1 [expr {$sw_top - 0.8}]
-    foreach fraction {0.1 0.3 0.7 0.9} {
-        set x [expr {$sx + $fraction * $sw_w}]
-        core::rect metal2 [expr {$x - 0.5}] $strap_y1 [expr {$x + 0.5}] $gvss2
-        core::stack metal1 metal2 [expr {$x - 0.5}] $strap_y1 [expr {$x + 0.5}] $strap_y2
-        core::stack metal1 metal2 [expr {$x - 0.5}] $gvss1 [expr {$x + 0.5}] $gvss2
-    }
+    set rail_x [expr {$east - $gm_vss_rail}]
+    set strap_y [expr {$sw_top + 0.6}]
+    set drop_x [expr {$sx + $sw_w - 10.0}]
+    core::rect metal2 [expr {$rail_x - 1.0}] $strap_y [expr {$rail_x + 1.0}] $gvss2
+    core::rect metal2 $drop_x $strap_y [expr {$rail_x + 1.0}] [expr {$strap_y + 1.0}]
+    core::rect metal2 $drop_x [expr {$sw_top - 0.8}] [expr {$drop_x + 1.0}] [expr {$strap_y + 1.0}]
+    core::stack metal1 metal2 $drop_x [expr {$sw_top - 0.8}] [expr {$drop_x + 1.0}] $sw_top
+
     lassign [apply $at rf_injector vss] - - ivss1 - ivss2
     set gap_x [expr {$sx + $sw_w + 1.0}]
     core::rect metal1 [expr {$sx + $sw_w - 1.0}] $sy [expr {$gap_x + 1.0}] [expr {$sy + 0.8}]
@@ -249,8 +251,8 @@ proc draw_rf_core {} {
     foreach net {xip xin} {
         lassign [apply $at rf_switches $net] - - ty1 - ty2
         lassign [apply $at rf_injector $net] layer px1 py1 px2 py2
-        core::rect metal3 [expr {$sx + $sw_w}] $ty1 [expr {$ix - 0.6}] $ty2
         if {$py1 >= $ty1 + 0.05 && $py2 <= $ty2 - 0.05} {
+            core::rect metal3 [expr {$sx + $sw_w}] $ty1 [expr {$ix - 0.6}] $ty2
             core::place [expr {$ix - 1.0}] $py1 [expr {$ix - 0.6}] $py2
             sky130::via2_draw
             core::rect metal2 [expr {$ix - 1.0}] $py1 $px2 $py2
@@ -261,7 +263,7 @@ proc draw_rf_core {} {
     set jog_x [expr {$ix - 2.5}]
     foreach jog [lsort -real -decreasing -index 3 $jogs] {
         lassign $jog net ty1 ty2 py1 py2 px2
-        core::rect metal3 [expr {$jog_x - 0.2}] $ty1 $ix $ty2
+        core::rect metal3 [expr {$sx + $sw_w}] $ty1 [expr {$jog_x + 0.2}] $ty2
         core::place [expr {$jog_x - 0.2}] [expr {($ty1 + $ty2) / 2.0 - 0.2}] [expr {$jog_x + 0.2}] [expr {($ty1 + $ty2) / 2.0 + 0.2}]
         sky130::via2_draw
         core::rect metal2 [expr {$jog_x - 0.2}] [expr {min($py1, $ty1)}] [expr {$jog_x + 0.2}] [expr {max($py2, $ty2)}]
