@@ -1,6 +1,6 @@
 namespace eval switches {
     # ROW ORIGIN
-    # Coordinates below are in um about the diffusion centre line; shift
+    # Coordinates below are in um about the diffusion centre line. shift_y
     # moves them so that the cell's lower left lands at 0 0.
     variable shift_y 22.9
     variable finger_pitch 0.48
@@ -9,6 +9,8 @@ namespace eval switches {
     # DEVICES
     # Each switch is two equal segments. The auxiliary segments keep 10 um
     # fingers (27 a segment), the main ones 10.5 um fingers (4 a segment).
+    # The odd auxiliary segments give gm_out 28 strips a switch, one more
+    # than the schematic's 54-finger device.
     variable quads {
         main {w 10.5 nf 4 com rf  gate_taps {2}}
         aux  {w 10   nf 27 com gm_out gate_taps {4 14 24}}
