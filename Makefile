@@ -9,7 +9,7 @@ CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cells
+all: cells layout
 
 unit:
 	python3 -m unittest discover -s tests -v

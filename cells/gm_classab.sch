@@ -68,7 +68,7 @@ C {sky130_fd_pr/res_high_po.sym} 2080 0 0 0 {name=RN W=0.35 L=2 model=res_high_p
 C {lab_pin.sym} 2080 -30 0 0 {name=l13 lab=nref}
 C {lab_pin.sym} 2080 30 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 2060 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RP W=0.69 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RP W=0.69 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l16 lab=pref}
 C {lab_pin.sym} 2600 30 0 0 {name=l17 lab=gp}
 C {lab_pin.sym} 2580 0 0 0 {name=l18 lab=vss}
