@@ -5,11 +5,11 @@ BUILD := $(CURDIR)/build
 CELLS := bias gm_classab mixer_quad mixer_quad_aux test_injector ota_main ota_aux ota_summer weight_dac cds_sampler strongarm
 CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells test unit signoff demo clean layout
+.PHONY: all cells test unit signoff demo clean layout extracted
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cells layout
+all: cells layout extracted
 
 unit:
 	python3 -m unittest discover -s tests -v
@@ -58,6 +58,15 @@ build/gds/rf_core.gds: $(wildcard layout/*.tcl)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rf_core.tcl < /dev/null > build/gds/rf_core.log 2>&1 \
 		|| (cat build/gds/rf_core.log; false)
 	@test -s $@ || (cat build/gds/rf_core.log; false)
+
+# Magic's extraction has a transistor a finger, which costs the receiver's
+# transients about three times the time, so each drawn device's fingers are
+# merged back into one multi-finger device; every capacitor stays.
+extracted: build/extracted/rf_core_merged.spice
+
+build/extracted/rf_core_merged.spice: build/gds/rf_core.gds build/cells/rf_core.spice netlist/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml rf_core > build/gds/rf_core_extract.log 2>&1 || (cat build/gds/rf_core_extract.log; false)
+	python3 netlist/merge_fingers.py build/extracted/rf_core.spice > $@ || (rm -f $@; false)
 
 # CONTROLLER BEGIN
 .PHONY: controller test-cal-loop
