@@ -62,7 +62,7 @@ Four records are made outside CI by make targets, on the schematic:
 | Record | Result |
 |---|---|
 | `make convergence` (doc/convergence.md) | at tt, the trim's code and both responses, the residual, the conversion gain and the blocker drop at the CI setting and at reltol 1e-4 agree within 2 % (0.2 dB, one code); every figure agrees. The two trims round to codes 36 and 37 (nulls at 36.45 and 36.75), so the response at the code is compared at code 37, moved along the CI setting's own trim line |
-| `make crossed` (doc/crossed.md) | each block's shortest bench at ss_cold with 1.89 V, ff_hot with 1.71 V, ss_cold with the resistors and capacitors low and ff_hot with them high; with the class-AB output stages the loops bench fails at ff_hot with the passives high (the auxiliary TIA's loop has no negative feedback at DC, listed in `signoff/pending`), and every other bench ran with no row missed |
+| `make crossed` (doc/crossed.md) | each block's shortest bench at ss_cold with 1.89 V, ff_hot with 1.71 V, ss_cold with the resistors and capacitors low and ff_hot with them high; every bench ran and no row was missed (commit 3e77fca); the worst differential loop keeps 58.5 deg and the worst common-mode or bias loop 57.1 deg |
 | `make loop_steps` (doc/loop_steps.md) | each TIA and the summer stepped with the LO running at tt and ff_hot; at most 2.95 % overshoot and no ringing |
 | `make blocker_drift` (figures in the design notes) | the blocker bench's tones held for 5 us at its 25 ps step limit, the drop read in 1 us windows every 0.5 us; from 1.4 us on it stays within -0.06 to 0.00 dB at tt, -0.29 to -0.15 dB at ss_cold and 0.13 to 0.23 dB at ff_hot (commit b46f289) |
 
@@ -119,7 +119,7 @@ The minutes are each run's wall time in the clean-clone run above, with eight ru
 | blocker | command: trim, a clean tone, then the tone with the blocker above and below the LO, at a 25 ps step limit | 7.58 us | blocker_gain_drop | 20.3 to 21.3 |
 | power | command: while receiving | 0.6 us | supply_power | 1.3 (tt only) |
 | selfcal | command: from reset with the controller through d_cosim, then the residual at its code | 10.6 us | self_calibration_typical, self_calibration | 24.0 to 30.7 |
-| loops | command: Tian's probe in every loop, LO static and LO low | AC | seven phase-margin rows | 0.5 to 0.6 |
+| loops | command: Tian's probe in every loop, LO static and LO low; a two-line loop is read as the two eigenvalues of its return-ratio matrix | AC | seven phase-margin rows | 0.5 to 0.6 |
 | powerup | deck: 2 us and 50 us ramps with the LO static | 72 us | powerup_vcm, powerup_common_mode | 0.5 |
 | settling | command: twelve test levels across codes 0, 63 and 16 | 3.54 us | level_settling | 19.5 to 23.1 |
 | weight_dac | deck: operating points of the DAC into the summer | DC | weight_step | 0.1 to 0.2 |

@@ -63,7 +63,6 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - Narrowing M5 with the rest current, which holds f1 where it was, cost the auxiliary OTA 3.6 dB of DC gain at ff_hot (64.2 to 60.6 dB) and left the main OTA at 59.9 dB with a 0.4 mA stage, under the 60 dB budget (baseband bench). Rf loads each output far more than the devices' own conductance, and below the coupling corner M5 alone drives it, so the loaded gain follows gm of M5. A pull-up at L = 1 gave back only 0.3 dB for three to five times the coupling capacitance. M5 keeps its class-A width in every OTA, which lowers f1 in the auxiliary OTA by 22 mV at tt, and the main stage keeps its current. The DC gain at ff_hot is now 61.6, 61.9 and 66.6 dB (main, auxiliary, summer), and 67.1, 67.1 and 70.1 dB at tt.
 - Under a -10 dBm blocker 20 MHz above the LO (a scratch transient of the receiver, I channel, read over 0.3 to 0.5 us), the auxiliary pull-up rises to 1.02, 1.04 and 1.06 mA at tt, ss_cold and ff_hot, 1.4 times its rest current, while M5 keeps at least 0.19, 0.19 and 0.15 mA. The class-A stage at 1.15 mA kept 0.28, 0.27 and 0.18 mA. The lowest M5 current of the main stage rose from 0.09, 0.16 and 0.04 mA to 0.22, 0.27 and 0.16 mA, and that of the summer from cut-off to 0.05, 0.09 and 0.03 mA. With the blocker 3.5 dB stronger at ff_hot, the class-A main and summer stages cut off and the auxiliary one kept 0.04 mA. The class-AB stages keep 0.06, 0.06 and 0.02 mA there, and the main stage sources 0.75 mA against the class-A stage's 0.51 mA.
 - With the class-AB stages every loop keeps its margin (loops bench). The worst differential loop has 68.1, 78.1 and 59.4 deg at tt, ss_cold and ff_hot (69.5, 79.1 and 60.9 deg before), the auxiliary TIA at ff_hot being the lowest, and the worst common-mode or bias loop 64.7, 58.5 and 65.4 deg. Every operating point converges without the transient fallback. The OTAs' input noise at tt is 1.47, 2.84 and 2.00 nV/sqrt(Hz) (main, auxiliary, summer) as before, and the paths stay within 0.04 deg at 1 MHz (baseband bench). The estimated noise figure at tt is 3.84 dB at code 36, as with the class-A stages (noise bench). The common-mode error after the ramps is 5.3, 13.3 and 3.0 mV (powerup bench), and the test levels settle within 267 ns at ss_cold (settling bench).
-- The crossed-corner record of the class-AB stages (commit f28522c) fails at ff_hot with the resistors and capacitors high. There the loops bench reads the auxiliary TIA's differential loop at -179 deg at 100 Hz, so the loop is no longer negative feedback at DC, while with the class-A stages every loop at that corner kept 64.5 deg or more. The operating point is not far off (outputs at 0.630 and 0.616 V, VCM 0.63 V), but f1 sits at 0.615 V over s1 at 0.340 V, which leaves the load M3 about 0.28 V of drain voltage at a gate drive of 0.62 V. We suspect that M3 is in triode and the first stage has lost its gain, because the lower rest current of the auxiliary stage with M5 at its class-A width lowered f1. It is not mended yet and is listed in `signoff/pending`.
 - The auxiliary OTA runs at about 105 MHz against the plan's 75 MHz, so it takes about half of the blocker current. Lowering it would move the paths apart again, because the main path's second-order term follows the faster main OTA.
 
 ## Weight DAC and injector
@@ -120,6 +119,7 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - The noise bench first returned its terminations to VCM, then a 30 kohm node, and read 16 mS instead of 45 mS. Its terminations return to a buffered copy of VCM.
 - `signoff sim` starts the ten mismatch samples of a row at once unless `--samples 0` is given, and two runs of one bench need their own `--out`.
 - ngspice lower-cases the file name in the d_cosim model line, so the benches copy the built controller beside the deck under a lower-case name.
+- The crossed-corner record of the class-AB stages (commit f28522c) failed at ff_hot with the resistors and capacitors high. The loops bench read the auxiliary TIA's differential loop, with the LO static, at -179 deg and 76 dB at 100 Hz, which would be positive feedback. The circuit is not unstable. A 1 us pulse of 20 uA into the two outputs of that TIA, in a transient from the same operating point, settled with no growth over 20 us. With lo0 high only one of the TIA's inputs reaches gm_out, which the transconductor's bias loop holds, while the other floats on its 330 pF. The two outputs then see different sources, the differential and common-mode loops couple, and the antiphase reading of Tian's probe is no loop gain. It sat near a pole of Tian's formula, where the current run's probe current is within 0.03 % of the injected 1 A, and the class-AB stage's output resistance moved it across. The bench now forms the 2 x 2 return-ratio matrix from the four probe runs (antiphase and in-phase, voltage and current) and reads the differential and common-mode loops as its two eigenvalues. In the 32 symmetric states of two runs (ff_hot, and ff_hot with the passives high) they equal the old readings within 0.02 deg, and in the other eight, where an I path's switch is on, they move by up to 0.3 deg. At the failing state they give 82.5 and 69.0 deg (loops bench at ff_hot with the passives high, schematic, commit 3e77fca).
 
 ## First cut
 
