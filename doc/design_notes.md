@@ -93,6 +93,22 @@ The loops bench reads each phase margin with the LO static. With the LO running,
 - With the class-A output stages and the settled reading, the blocker raised the gain by 0.33 dB at tt (tone above the LO, blocker bench run by hand at commit dcacc01), and by about 0.9 dB at ss_cold in a hand run of the deck. That is the transconductor's expansion of the first note, which reaches the output through the auxiliary path, largest at ss_cold where its devices sit deepest in moderate inversion.
 - With the class-AB output stages (Power) the expansion is mostly gone. Held for 5 us at the 25 ps limit (blocker_drift record at commit b46f289), the drop read over 1 us windows from 1.4 us on stays within -0.06 to 0.00 dB at tt, -0.29 to -0.15 dB at ss_cold and 0.13 to 0.23 dB at ff_hot, with both tones. Each corner's readings lie within 0.14 dB of each other, so the reading is settled. The class-A summer and main stages reached cut-off or came close to it under the blocker, and the class-AB stages keep conducting, which is the change that moved the figures. We have not split what remains (a rise of 0.2 dB at ss_cold, a loss of 0.2 dB at ff_hot) between the transconductor and the baseband.
 
+## Layout
+
+The RF core is drawn by `layout/rf_core.tcl` from the kit's device generators and placed and wired by hand. The switch row sits at the bottom: sixteen segments, each switch split in two, main and auxiliary segments alternating and each quad in ABCD DCBA order, with the gm_out bus (metal3) and the rf bus (metal4) over the fingers, both fed at the middle of the row. The transconductor sits above it with its inverter over the rf feed and a coupling capacitor on each side, the Miller capacitor and the bias loop above. The injector sits east of the switch row, with its matched sources and sinks in two-row common-centroid arrays and a dummy finger at each segment end. The core is 218 by 264 um (57,639 um2).
+
+- Magic extracts one transistor a finger: 661 in the core against 66 in the schematic. The receiver's s11 run at ss_cold on that netlist had used 3.5 CPU minutes when it was stopped, against about 1 minute for the whole run on the schematic. `netlist/merge_fingers.py` merges the fingers that share every net, width and length back into one multi-finger device with the junctions drawn on each net, and keeps every capacitor, so the core has 75 transistors (the extra ones are the dummies). The receiver's trim transient at ss_cold then costs 22 % more than on the schematic (62 s against 51 s for 0.4 us, run by hand), of which 10 % is more time points and the rest each point's cost. Removing every coupling capacitor moved it by less than 1 %.
+- With one instance a finger the transconductor drew 4 % less current at ss_cold and 2 % more at ff_hot than the schematic, and splitting the schematic's MN and MP into 5 um instances gave the same shift, because the kit's corner terms follow each instance's width. The merged netlist writes the devices as the schematic does, which removes the shift.
+- The RF node carries 2.02 to 2.06 pF with the pad on the extracted core (core_nodes bench), against the plan's 1.8 pF and 1.61 pF on the schematic with its wire-load estimate. The bottom plates of the coupling capacitors put 155 and 159 fF on the two gate nodes, which the 15 pF capacitors pass to the RF node nearly whole, and the rf wiring adds about 0.1 pF, half of it the coupling between each main switch's own source and drain strips. S11 holds at every corner, so the miss is listed in `signoff/pending` and not yet mended. Smaller coupling capacitors would cut both parts but lose gm in the gate divider.
+- Magic also puts about 55 fF across every 25 um MIM unit (4.6 % of each capacitor), from the metal4 contact over the bottom plate, which the plate itself shields. It is kept, because the simulated netlist is Magic's.
+- The kit's generator draws a res_high_po body 0.16 um shorter than its L, so RP at L = 0.5 um broke the 0.35 um minimum in Magic's rules (KLayout's deck passes it). RP is now 0.51 um in the schematic and the layout.
+- `port make` refuses a label when another label lies under the box, and the supply labels first covered whole straps with other pins on them. Every port label now covers only one end of its metal.
+- Metal3 wider than 3 um needs 0.4 um to other metal3, and a MIM 1.34 um to unrelated metal3 (Magic) or 1.2 um from its bottom plate (KLayout). The gm_out bus and the channel tracks above CP were moved back accordingly.
+- The first vss link between the switches and the transconductor crossed its vdd strap on metal2 and touched its own metal2, and LVS reported vdd shorted to vss. vss now meets the foot of the transconductor's metal2 vss rail at its east edge.
+- The switch row's tap rows stopped 0.04 um short of the vss columns, so the switches' bodies sat on a net of their own until LVS found it.
+- At L = 0.15 um the generator alternates a multi-finger device's gate contacts between top and bottom. The injector's switch pairs, enables and gates need them on one side, so they are drawn with the generator's min_allc 0 and min_effl 0.31 options (0.6 um pitch).
+- Wire resistance is not extracted. By hand, an auxiliary baseband track adds up to 3.2 ohm to its farthest segment (the switch is 3.1 ohm), a main track up to 6.4 ohm, the rf bus up to 2.3 ohm and the gm_out bus 0.5 ohm.
+
 ## Benches
 
 - The first trim deck left the antenna port floating, so the RF node saw no 50 ohm. Every test-response deck now drives the antenna port, and a run fails on a singular-matrix warning.
