@@ -280,32 +280,24 @@ proc draw_rf_core {} {
     }
 
     # PORTS
+    # in the .subckt order; the switch pins are labelled where their tracks meet the west edge
     foreach {net cell pin} {
         lo0 rf_switches lo0     lo90 rf_switches lo90
         lo180 rf_switches lo180 lo270 rf_switches lo270
         xip rf_switches xip     xin rf_switches xin
         xqp rf_switches xqp     xqn rf_switches xqn
-    } {
-        lassign [apply $at $cell $pin] layer - y1 - y2
-        core::label_port $net $layer 0 $y1 0.5 $y2
-    }
-    foreach {net cell pin} {
         gip rf_injector gip     gin rf_injector gin
-    } {
-        core::label_port $net {*}[apply $at $cell $pin]
-    }
-    foreach {net cell pin} {
         aip rf_switches aip     ain rf_switches ain
         aqp rf_switches aqp     aqn rf_switches aqn
-    } {
-        lassign [apply $at $cell $pin] layer - y1 - y2
-        core::label_port $net $layer 0 $y1 0.5 $y2
-    }
-    foreach {net cell pin} {
         test_en rf_injector test_en test_pol rf_injector test_pol
         vcm rf_gm vcm           ib_gm rf_gm bias
     } {
-        core::label_port $net {*}[apply $at $cell $pin]
+        set box [apply $at $cell $pin]
+        if {$cell eq "rf_switches"} {
+            lassign $box layer - y1 - y2
+            set box [list $layer 0 $y1 0.5 $y2]
+        }
+        core::label_port $net {*}$box
     }
     core::label_port ib_inj metal3 [expr {$east - 0.5}] $bias_y $east [expr {$bias_y + 0.4}]
     core::label_port vdd {*}[apply $at rf_gm vdd]
