@@ -32,7 +32,7 @@ Figures are from one `.ci/run` on a clean clone of commit 66d5dd3 on 21 December
 | VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.600 | 0.570 | 0.630 | 0.600, 0.570, 0.630 | met |
 | common-mode error after the ramps (mV) | at most 30 | 5.3 | 13.3 | 3.0 | 5.3, 13.3, 3.0 | met |
 
-The extracted core moves the trimmed code up by three to six codes (40, 48 and 35 against 36, 42 and 32), because its gm_out node carries 0.69 pF of wiring against the 50 fF estimate and the auxiliary path lost gain. The test residual at tt reads -43.3 dB against -35.3 dB, because the two-point null (39.85) now lies 0.15 of a code from the code used, against half a code before. The worst mismatch sample reads -28.8 dB against -37.9 dB.
+The extracted core moves the trimmed code up by three to six codes (40, 48 and 35 against 36, 42 and 32), so the auxiliary path needs more weight. Its gm_out node carries 0.69 pF of wiring against the 50 fF estimate, which we suspect, but have not traced. The test residual at tt reads -43.3 dB against -35.3 dB, because the two-point null (39.85) now lies 0.15 of a code from the code used, against half a code before. The worst mismatch sample reads -28.8 dB against -37.9 dB.
 
 The project adds rows of its own, all met in the same run:
 
@@ -44,7 +44,7 @@ The project adds rows of its own, all met in the same run:
 | largest weight step (% of the weight) | at most 3 | 2.45 | 2.43 | 2.45 |
 | trimmed code (null window) | 8 to 55 | 40; samples 38 to 46 | 48 | 35 |
 
-The whole `.ci/run` took 84.0 minutes on 8 cores and 530 CPU minutes, of which the receiver's spec check took 80.6 minutes and the drawn core's configuration about one minute. That is inside the plan's 600 CPU minutes but over its 80 minutes, and it is listed in `signoff/pending` (Benches, below). What else is open is listed there too: the model and its search, the controller's bench and flow, two planted faults, the datasheet, and the RF node's capacitance.
+The whole `.ci/run` took 84.0 minutes on 8 cores and 530 CPU minutes, of which the receiver's spec check took 80.6 minutes and the drawn core's configuration about one minute. A second clean-clone run, of 41c47ad (this README, `signoff/pending` and the core's port labelling, whose extraction is the same byte for byte), gave the same figures in 83.1 minutes and 551 CPU minutes. That is inside the plan's 600 CPU minutes but over its 80 minutes, and it is listed in `signoff/pending` (Benches, below). What else is open is listed there too: the model and its search, the controller's bench and flow, two planted faults, the datasheet, and the RF node's capacitance.
 
 ### Drawn core
 
@@ -56,7 +56,7 @@ The RF core (`layout/rf_core.tcl`, picture in `doc/rf_core_layout.png`, made by 
 | RF node with the pad, lo0 high (pF) | plan: at most 1.8 | 2.04 | 2.06 | 2.02 |
 | LO line, each phase, switches on / off (fF) | | 1017 / 633 | 1006 / 628 | 1029 / 643 |
 
-The four LO lines agree within 0.06 %. The RF node misses the plan's 1.8 pF (1.61 pF on the schematic) and is listed in `signoff/pending`: the bottom plates of the transconductor's coupling capacitors put about 0.3 pF on its gate nodes, which reach the RF node through the 15 pF capacitors (design notes, Layout). Magic's extraction holds 5.42 pF of wiring capacitance in all.
+The four LO lines agree within 0.1 %. The RF node misses the plan's 1.8 pF (1.61 pF on the schematic) and is listed in `signoff/pending`: the bottom plates of the transconductor's coupling capacitors put about 0.3 pF on its gate nodes, which reach the RF node through the 15 pF capacitors (design notes, Layout). Magic's extraction holds 5.42 pF of wiring capacitance in all.
 
 ### Noise
 

@@ -135,7 +135,7 @@ The RF core is drawn by `layout/rf_core.tcl` from the kit's device generators an
 - The noise bench first returned its terminations to VCM, then a 30 kohm node, and read 16 mS instead of 45 mS. Its terminations return to a buffered copy of VCM.
 - `signoff sim` starts the ten mismatch samples of a row at once unless `--samples 0` is given, and two runs of one bench need their own `--out`.
 - ngspice lower-cases the file name in the d_cosim model line, so the benches copy the built controller beside the deck under a lower-case name.
-- The crossed-corner record of the class-AB stages (commit f28522c) failed at ff_hot with the resistors and capacitors high. The loops bench read the auxiliary TIA's differential loop, with the LO static, at -179 deg and 76 dB at 100 Hz, which would be positive feedback. The circuit is not unstable. A 1 us pulse of 20 uA into the two outputs of that TIA, in a transient from the same operating point, settled with no growth over 20 us. With lo0 high only one of the TIA's inputs reaches gm_out, which the transconductor's bias loop holds, while the other floats on its 330 pF. The two outputs then see different sources, the differential and common-mode loops couple, and the antiphase reading of Tian's probe is no loop gain. It sat near a pole of Tian's formula, where the current run's probe current is within 0.03 % of the injected 1 A, and the class-AB stage's output resistance moved it across. The bench now forms the 2 x 2 return-ratio matrix from the four probe runs (antiphase and in-phase, voltage and current) and reads the differential and common-mode loops as its two eigenvalues. In the 32 symmetric states of two runs (ff_hot, and ff_hot with the passives high) they equal the old readings within 0.02 deg, and in the other eight, where an I path's switch is on, they move by up to 0.3 deg. At the failing state they give 82.5 and 69.0 deg (loops bench at ff_hot with the passives high, schematic, commit 3e77fca).
+- The crossed-corner record of the class-AB stages (commit f28522c) failed at ff_hot with the resistors and capacitors high. The loops bench read the auxiliary TIA's differential loop, with the LO static, at -179 deg and 76 dB at 100 Hz, which would be positive feedback. The circuit is not unstable. A 1 us pulse of 20 uA into the two outputs of that TIA, in a transient from the same operating point, settled with no growth over 20 us. With lo0 high only one of the TIA's inputs reaches gm_out, which the transconductor's bias loop holds, while the other floats on its 330 pF. The two outputs then see different sources, the differential and common-mode loops couple, and the antiphase reading of Tian's probe is no loop gain. It sat near a pole of Tian's formula, where the current run's probe current is within 0.03 % of the injected 1 A, and the class-AB stage's output resistance moved it across. The bench now forms the 2 x 2 return-ratio matrix from the four probe runs (antiphase and in-phase, voltage and current) and reads the differential and common-mode loops as its two eigenvalues. In the 36 symmetric states of two runs (ff_hot, and ff_hot with the passives high) both loops equal the old readings within 0.02 deg, and in the other four, where an I-path TIA has its switch on, they move by up to 0.3 deg. At the failing state they give 82.5 and 69.0 deg (loops bench at ff_hot with the passives high, schematic, commit 3e77fca).
 
 ## First cut
 
