@@ -20,12 +20,6 @@ NOISE_PRINT = ["print all"]
 PHASE = 0
 
 
-# the RF core with the LO low and the injector off, its baseband nodes held
-CORE_OFF = (["vlo0 lo0 0 0", "vlo90 lo90 0 0", "vlo180 lo180 0 0", "vlo270 lo270 0 0",
-             "vtest_en test_en 0 0", "vtest_pol test_pol 0 0"]
-            + [f"r{node} {node} vt 1meg noisy=0" for node in "xip xin xqp xqn gip gin aip ain aqp aqn".split()])
-
-
 def common(body):
     return "\n".join(["vsupply vdd 0 {vdd}", BIAS, body])
 
@@ -46,7 +40,7 @@ def transconductor():
         "vrf drive 0 dc 0 ac 1",
         "cdrive drive rf 1u",
         "rdrive rf vt 1meg noisy=0",
-        *CORE_OFF,
+        *receiver.CORE_OFF,
         "xcore rf lo0 lo90 lo180 lo270 xip xin xqp xqn gip gin aip ain aqp aqn",
         "+ test_en test_pol vcm ib_gm ib_inj vdd 0 gm_out rf_core_gm",
         "rload gm_out vt 225 noisy=0",

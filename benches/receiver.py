@@ -27,6 +27,11 @@ TRIM_LEVELS = 2
 RELTOL = float(os.environ.get("SIGNOFF_RELTOL", "1e-3"))
 METHOD = "trap" if os.environ.get("SIGNOFF_TRAP") else "gear"
 STEP_LIMIT = 100e-12
+# the RF core alone with the LO low and the injector off, its baseband nodes
+# held on 1 Mohm to the bench's buffered VCM (vt)
+CORE_OFF = (["vlo0 lo0 0 0", "vlo90 lo90 0 0", "vlo180 lo180 0 0", "vlo270 lo270 0 0",
+             "vtest_en test_en 0 0", "vtest_pol test_pol 0 0"]
+            + [f"r{node} {node} vt 1meg noisy=0" for node in "xip xin xqp xqn gip gin aip ain aqp aqn".split()])
 
 
 def bits(code, width=6):

@@ -113,6 +113,20 @@ proc draw_transconductor {} {
         apply $via via1 $land_x $to
     }}
 
+    # A via1 on each of the 2 half + 1 stripes of an inverter device row centred
+    # on x, odd stripes up to the bar above the row and even ones down to the bar below.
+    set stripes {{centre row_y half} {
+        upvar 1 via via
+        for {set j 0} {$j <= 2 * $half} {incr j} {
+            set x [expr {$centre + ($j - $half) * 0.48}]
+            if {$j % 2} {
+                apply $via via1 $x [expr {$row_y + 1.3}] 0.26 1.8
+            } else {
+                apply $via via1 $x [expr {$row_y - 1.3}] 0.26 1.8
+            }
+        }
+    }}
+
     # A metal1 stub from y1 to a lane at y2, and the lane's via1.
     set stub {{x y1 y2} {
         upvar 1 rect rect via via
@@ -202,27 +216,13 @@ proc draw_transconductor {} {
         set row_y [expr {$mn_y + $row * 6.09}]
         apply $rect metal2 [expr {$mn_x - 13 * 0.48 - 0.2}] [expr {$row_y + 0.3}] 106.6 [expr {$row_y + 2.3}]
         apply $rect metal2 85.0 [expr {$row_y - 2.3}] [expr {$mn_x + 14 * 0.48 + 0.2}] [expr {$row_y - 0.3}]
-        for {set j 0} {$j <= 28} {incr j} {
-            set x [expr {$mn_x + ($j - 14) * 0.48}]
-            if {$j % 2} {
-                apply $via via1 $x [expr {$row_y + 1.3}] 0.26 1.8
-            } else {
-                apply $via via1 $x [expr {$row_y - 1.3}] 0.26 1.8
-            }
-        }
+        apply $stripes $mn_x $row_y 14
         apply $via via2 105.6 [expr {$row_y + 1.3}] 1.6 1.7
 
         set row_y [expr {$mp_y + $row * 6.18}]
         apply $rect metal2 104.6 [expr {$row_y + 0.3}] [expr {$mp_x + 15 * 0.48 + 0.2}] [expr {$row_y + 2.3}]
         apply $rect metal2 [expr {$mp_x - 16 * 0.48 - 0.2}] [expr {$row_y - 2.3}] 128.1 [expr {$row_y - 0.3}]
-        for {set j 0} {$j <= 32} {incr j} {
-            set x [expr {$mp_x + ($j - 16) * 0.48}]
-            if {$j % 2} {
-                apply $via via1 $x [expr {$row_y + 1.3}] 0.26 1.8
-            } else {
-                apply $via via1 $x [expr {$row_y - 1.3}] 0.26 1.8
-            }
-        }
+        apply $stripes $mp_x $row_y 16
         apply $via via2 105.6 [expr {$row_y + 1.3}] 1.6 1.7
     }
 
