@@ -225,3 +225,9 @@ carries and the test or run that covers it.
      - VCM a third of VDD from three like resistors; 0.27 V of load
        degeneration.
      - crossed-corner record (make crossed); powerup and loops rows
+   * - R45
+     - The README quoted residuals at the code down to -81.9 dB, below what
+       the 100 ps step limit resolves near the null.
+     - minor
+     - Figures below -34 dB read "below -34", with the code.
+     - convergence record (make convergence)

@@ -21,18 +21,18 @@ Figures are from one `.ci/run` on a clean clone of commit 66d5dd3 on 21 December
 |---|---|---|---|---|---|---|
 | conversion gain at 2 MHz (dB) | at least 26 | 36.5 | 36.3 | 36.1 | 36.2, 35.8, 35.9 | met with the extracted core |
 | S11, 400 to 470 MHz (dB) | at most -8 | -11.8 | -10.2 | -12.0 | -12.2, -10.3, -13.4 | met with the extracted core |
-| test residual at the trimmed code (dB) | at most -20 | -43.3 (code 40) | -61.8 (code 48) | -44.8 (code 35) | -35.3, -67.2, -35.2 | met at the two-point trim's code; the rows ask for the model's search, which is pending |
+| test residual at the trimmed code (dB) | at most -20 | below -34 (code 40) | below -34 (code 48) | below -34 (code 35) | below -34 (code 36), below -34 (code 42), below -34 (code 32) | met at the two-point trim's code; the rows ask for the model's search, which is pending |
 | test residual, ten mismatch samples at tt (dB) | at most -20 | -28.8 worst | | | -37.9 | as above |
 | estimated noise figure at 1 MHz (dB) | at most 5 | 3.94 | 3.81 | 4.07 | 3.84, 3.71, 3.96 | met; the stretch of 3.5 dB at tt is missed |
 | gain drop with a -10 dBm blocker 20 MHz away (dB) | at most 1 | 0.00 | -0.17 | 0.21 | 0.01, -0.21, 0.22 | met with the extracted core; read over 1.5 to 2.5 us, once the transconductor's bias has recovered (a negative drop is a rise of the gain) |
 | supply power (mW) | at most 35 | 30.0 | | | 30.0 | met, and inside the plan's 32 mW |
-| self-calibration from reset, residual at the loop's code (dB) | at most -20 | -81.9 (code 39) | -41.8 (code 46) | -36.0 (code 34) | -36.3, -50.8, -35.0 | met; done rises 8.94 us after reset |
+| self-calibration from reset, residual at the loop's code (dB) | at most -20 | below -34 (code 39) | below -34 (code 46) | below -34 (code 34) | below -34 (code 37), below -34 (code 42), below -34 (code 30) | met; done rises 8.94 us after reset |
 | phase margin, worst differential loop (deg) | at least 55 | 65.2 | 65.5 | 59.4 | 68.1, 78.1, 59.4 | met |
 | phase margin, worst common-mode or bias loop (deg) | at least 45 | 64.7 | 59.6 | 65.1 | 64.7, 58.5, 65.4 | met |
 | VCM after 2 us and 50 us ramps (V) | 0.45 to 0.8 | 0.600 | 0.570 | 0.630 | 0.600, 0.570, 0.630 | met |
 | common-mode error after the ramps (mV) | at most 30 | 5.3 | 13.3 | 3.0 | 5.3, 13.3, 3.0 | met |
 
-The extracted core moves the trimmed code up by three to six codes (40, 48 and 35 against 36, 42 and 32), so the auxiliary path needs more weight. Its gm_out node carries 0.69 pF of wiring against the 50 fF estimate, which we suspect, but have not traced. The test residual at tt reads -43.3 dB against -35.3 dB, because the two-point null (39.85) now lies 0.15 of a code from the code used, against half a code before. The worst mismatch sample reads -28.8 dB against -37.9 dB.
+The extracted core moves the trimmed code up by three to six codes (40, 48 and 35 against 36, 42 and 32), so the auxiliary path needs more weight. Its gm_out node carries 0.69 pF of wiring against the 50 fF estimate, which we suspect, but have not traced. Near the null the benches' 100 ps step limit leaves an error of up to 2 % of the disabled response on the response at the code (convergence record), so a residual below -34 dB is not resolved. The worst mismatch sample reads -28.8 dB against -37.9 dB.
 
 The project adds rows of its own, all met in the same run:
 
